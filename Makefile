@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# Makefile   Build, tests, sign-off and long sweeps
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+LIB_TYP  := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS    := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PYTHON   ?= python3
+CORNER   ?= typical
+BENCH    ?= function
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+export TMPDIR := /tmp
+
+.PHONY: all rtl test check signoff sim trim-sweep clean
+
+all: rtl
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+rtl: build/rtl/chan_retimer.spice
+
+build/rtl/chan_retimer.json: rtl/chan_retimer.sv logic/synth.tcl
+	mkdir -p build/rtl
+	LIB=$(LIB_TYP) yosys -q -l build/rtl/synth.log -c logic/synth.tcl
+
+build/rtl/chan_retimer.spice: build/rtl/chan_retimer.json scripts/json2spice.py
+	$(PYTHON) scripts/json2spice.py $< $(CELLS) --top chan_retimer \
+	    --ports "clk16 rst_n chan1 chan0 sideband direct" -o $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test signoff
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+sim: all
+	signoff sim signoff/orphase.toml $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Long sweeps
+# ----------------------------------------------------------------------------
+
+# Spectrum bench at typical for every trim code; results in build/trim/
+trim-sweep: all
+	bash scripts/trim_sweep.sh
+
+clean:
+	rm -rf build

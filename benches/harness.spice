@@ -1,0 +1,38 @@
+* ----------------------------------------------------------------------------
+* harness.spice   Supplies, clock, bias, trim and loads of every bench
+* ----------------------------------------------------------------------------
+
+.include ../circuit/trim_table.spice
+.include rx_quad.spice
+
+.param t_clock  = {1/7987.2e6}
+.param t_ripple = {1/249.6e6}
+
+* supplies: ramp, then 20 mVpp square ripple on vcc
+Vvcc     vcc_ramp 0      pwl(0 0 2n {vdd})
+Vripple  vcc      vcc_ramp pulse(-10m 10m 0 100p 100p {t_ripple/2-100p} {t_ripple})
+Vlogic   vlogic   0      pwl(0 0 2n {vlogic})
+
+* bias current, 100 uA with 1 Mohm
+Iref     vcc_ramp ibias  100u
+Rref     vcc_ramp ibias  1meg
+
+* clock from two 50 ohm sources, 25 ps edges
+Vclk_p   clk_src_p 0 pulse(-0.3 0.3 0 25p 25p {t_clock/2-25p} {t_clock})
+Vclk_n   clk_src_n 0 pulse(0.3 -0.3 0 25p 25p {t_clock/2-25p} {t_clock})
+Rclk_p   clk_src_p clk_p 50
+Rclk_n   clk_src_n clk_n 50
+
+* static trim pins
+Vtrim0   trim0 0 pwl(0 0 2n {vlogic*trim_bit0})
+Vtrim1   trim1 0 pwl(0 0 2n {vlogic*trim_bit1})
+Vtrim2   trim2 0 pwl(0 0 2n {vlogic*trim_bit2})
+
+* receive-mixer replica quads on their own supply
+Vrx      vrx 0 pwl(0 0 2n 2.5)
+Xrx_i    vrx 0 lo_i_p lo_i_n rx_quad
+Xrx_q    vrx 0 lo_q_p lo_q_n rx_quad
+
+* the IP
+Xdut     vcc 0 vlogic clk_p clk_n ibias chan1 chan0 rst_n trim2 trim1 trim0
++        lo_i_p lo_i_n lo_q_p lo_q_n clk16 orphase

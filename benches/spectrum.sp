@@ -1,0 +1,27 @@
+Orphase spectrum bench: one coherent window per channel
+* ----------------------------------------------------------------------------
+* spectrum.sp   Image, spurs, ripple, amplitude, balance, I/Q phase
+* ----------------------------------------------------------------------------
+
+.include ../circuit/orphase.spice
+.include harness.spice
+.include schedule.spice
+
+.option method=gear reltol=1e-4
+.control
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
+tran 1p 46.2n 0 1p uic
+rusage time
+
+let lo_i = v(lo_i_p) - v(lo_i_n)
+let lo_q = v(lo_q_p) - v(lo_q_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata spectrum.txt lo_i lo_q
+
+echo "window ch2 20.0e-9" > marks.txt
+echo "window ch1 31.0e-9" >> marks.txt
+echo "window ch3 42.0e-9" >> marks.txt
+.endc
+.end

@@ -1,0 +1,17 @@
+* ----------------------------------------------------------------------------
+* trim_table.spice   Tank trim code at each process corner
+* ----------------------------------------------------------------------------
+* Keyed by the kit's MIM capacitance per area (cap_carea: 1.35 fF/um2 at bcs,
+* 1.5 at typical, 1.65 at wcs), which sets most of the tank's spread.
+* The typical code comes from the transistor sweep of codes 0 to 7 (make
+* trim-sweep). The slow and fast corners hold the typical code until the trim
+* search exists.
+
+.param trim_code_typical = 3
+.param trim_code_wcs     = 3
+.param trim_code_bcs     = 3
+
+.param trim_code = {cap_carea > 1.575e-15 ? trim_code_wcs : (cap_carea < 1.425e-15 ? trim_code_bcs : trim_code_typical)}
+.param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
+.param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit2 = {floor(trim_code/4)}
