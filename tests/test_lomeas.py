@@ -360,3 +360,14 @@ def test_select_edges_names_and_times():
     assert [name for name, _ in edges] == ["2to1", "1to3"]
     assert edges[0][1] == pytest.approx(10e-9, abs=2e-12)
     assert edges[1][1] == pytest.approx(20e-9, abs=2e-12)
+
+
+def test_interpolation_floor_at_coarse_steps():
+    # ngspice's 2 ps steps must leave no tone within 130 dB of a 4.5 GHz carrier
+    time = time_axis(2 * T_REP, step=2e-12)
+    make_i, make_q = plain("ch3")
+    spectrum = lomeas.Spectrum(time, make_i(time), 0.5 * T_REP)
+    figures = lomeas.output_figures(spectrum, "ch3")
+    assert figures["spur_dbc"] < -130.0
+    assert figures["harmonic_dbc"] < -130.0
+    assert figures["image_dbc"] < -130.0
