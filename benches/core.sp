@@ -10,7 +10,7 @@ ssb_core alone: tank waveforms of both mixers on channels 1 and 3
 .param per16  = {1/499.2e6}
 .param edge16 = 80p
 .param period = {2/499.2e6}
-.param hop    = 64.2n
+.param hop    = 30.2n
 
 * ============================================================================
 * supply, bias
@@ -76,78 +76,25 @@ CEqp   eqp 0 50f
 CEqn   eqn 0 50f
 
 .option method=gear reltol=1e-4
-.save v(tip) v(tin) v(tqp) v(tqn)
 
 * ============================================================================
 * run
 * ============================================================================
-* Channel 1 is sampled from 60 ns, after the bias line has charged, and
-* channel 3 from 70 ns, 5.8 ns after the hop. Each window is one 4.006 ns
-* repetition period on a 1 ps grid.
+* Channel 1 is sampled from 26 ns, after the bias line and the AC coupling
+* have settled, and channel 3 from 36 ns, 5.8 ns after the hop.
 .control
-tran 1p 74.00641n 60n 2p uic
-linearize v(tip) v(tin) v(tqp) v(tqn)
-let vi = v(tip) - v(tin)
-let vq = v(tqp) - v(tqn)
-let npts = 4006
-let start3 = 10000
-let twopi = 2*3.14159265358979
-let window = 2/499.2e6
+save v(tip) v(tin) v(tqp) v(tqn)
+tran 1p 40.2n 0 2p uic
+rusage time
+
+let tank_i = v(tip) - v(tin)
+let tank_q = v(tqp) - v(tqn)
 set wr_singlescale
 set wr_vecnames
-set tranplot = $curplot
+option numdgt=12
+wrdata core.txt tank_i tank_q
 
-foreach chan 1 3
-  setplot $tranplot
-  if $chan = 1
-    let first = 0
-  else
-    let first = start3
-  end
-  let last = first + npts - 1
-  let tt = time[first,last] - time[first]
-  let wi = vi[first,last]
-  let wq = vq[first,last]
-
-  * image estimate from a DFT at the carrier and image bins
-  if $chan = 1
-    let kc = 14
-    let km = 18
-  else
-    let kc = 18
-    let km = 14
-  end
-  let cc = mean(wi*cos(twopi*kc*tt/window))
-  let sc = mean(wi*sin(twopi*kc*tt/window))
-  let cm = mean(wi*cos(twopi*km*tt/window))
-  let sm = mean(wi*sin(twopi*km*tt/window))
-  let imgi = 10*log10((cm^2 + sm^2)/(cc^2 + sc^2))
-  let cc = mean(wq*cos(twopi*kc*tt/window))
-  let sc = mean(wq*sin(twopi*kc*tt/window))
-  let cm = mean(wq*cos(twopi*km*tt/window))
-  let sm = mean(wq*sin(twopi*km*tt/window))
-  let imgq = 10*log10((cm^2 + sm^2)/(cc^2 + sc^2))
-  if imgq > imgi
-    let imgi = imgq
-  end
-  set img{$chan} = "$&imgi"
-
-  * window written as its own plot with time as the scale
-  let wt = time[first,last]
-  setplot new
-  let time = {$tranplot}.wt
-  let vi_core = {$tranplot}.wi
-  let vq_core = {$tranplot}.wq
-  setscale time
-  wrdata core_ch{$chan}.txt vi_core vq_core
-end
-
-let worst = $img1
-if $img3 > $img1
-  let worst = $img3
-end
-echo "core_image_ch1_dbc = $img1"
-echo "core_image_ch3_dbc = $img3"
-echo "core_image_est_dbc = $&worst"
+echo "window ch1 26.0e-9" > marks.txt
+echo "window ch3 36.0e-9" >> marks.txt
 .endc
 .end

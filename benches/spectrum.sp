@@ -7,7 +7,7 @@ Orphase spectrum bench: one coherent window per channel
 .include harness.spice
 .include schedule.spice
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .control
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
 tran 1p 46.2n 0 2p uic

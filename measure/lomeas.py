@@ -247,6 +247,8 @@ def spectrum_figures(table, windows, out_i="lo_i", out_q="lo_q"):
         phases.append(abs(iq_phase_error(spectrum_i, spectrum_q, channel)))
 
     figures = {name: WORST[name](values) for name, values in collected.items() if values}
+    for (channel, output), amplitude in amplitudes.items():
+        figures[f"{channel}_{output}_mvppd"] = 2000.0 * amplitude
     figures["iq_phase_deg"] = max(phases)
     if all((channel, output) in amplitudes for channel in ("ch1", "ch3") for output in "iq"):
         figures["balance_db"] = max(

@@ -71,17 +71,20 @@ def hop(folder):
 
 
 def core(folder):
+    table = lomeas.read_table(os.path.join(folder, "core.txt"))
+    marks = lomeas.read_marks(os.path.join(folder, "marks.txt"))
+    time = lomeas.column(table, "time")
     figures = {}
-    worst = []
-    for channel in ("ch1", "ch3"):
-        table = lomeas.read_table(os.path.join(folder, f"core_{channel}.txt"))
-        start = float(table["time"][0])
+    for channel, start in windows(marks):
+        image = lomeas.image_frequency(channel)
+        if image is None:
+            raise lomeas.MeasureError("the core bench has no channel 2 window")
+        worst = []
         for output in ("tank_i", "tank_q"):
-            spectrum_ = lomeas.Spectrum(table["time"], lomeas.column(table, output), start)
-            carrier = spectrum_.magnitude(lomeas.CARRIER[channel])
-            image = spectrum_.magnitude(lomeas.image_frequency(channel))
-            worst.append(lomeas.dbc(image, carrier))
-    figures["image_dbc"] = max(worst)
+            spectrum = lomeas.Spectrum(time, lomeas.column(table, output), start)
+            worst.append(lomeas.dbc(spectrum.magnitude(image), spectrum.magnitude(lomeas.CARRIER[channel])))
+        figures[f"{channel}_image_dbc"] = max(worst)
+    figures["image_dbc"] = max(figures.values())
     return figures
 
 
