@@ -335,20 +335,50 @@ def test_post_exits_non_zero_on_missing_waveform(tmp_path):
     assert "figure" not in result.stdout
 
 
-def test_post_prints_spectrum_figures(tmp_path):
-    table, windows = spectrum_table({"ch1": ssb("ch1", image_db=-34.0), "ch3": ssb("ch3", image_db=-36.0)})
-    with open(tmp_path / "spectrum.txt", "w") as handle:
-        handle.write("time lo_i lo_q\n")
-        for row in zip(table["time"], table["lo_i"], table["lo_q"]):
+def write_run(folder, name, table, windows):
+    names = list(table)
+    with open(folder / name, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[n] for n in names)):
             handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
-    with open(tmp_path / "marks.txt", "w") as handle:
+    with open(folder / "marks.txt", "w") as handle:
         for channel, start in windows:
             handle.write(f"window {channel} {start:.12e}\n")
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "post.py"), "spectrum", str(tmp_path)],
+
+
+def run_post(bench, folder):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "post.py"), bench, str(folder)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["image_dbc"]) == pytest.approx(-34.0, abs=0.05)
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_post_prints_spectrum_figures(tmp_path):
+    table, windows = spectrum_table({"ch1": ssb("ch1", image_db=-34.0), "ch3": ssb("ch3", image_db=-36.0)})
+    write_run(tmp_path, "spectrum.txt", table, windows)
+    assert run_post("spectrum", tmp_path)["image_dbc"] == pytest.approx(-34.0, abs=0.05)
+
+
+def test_post_core_image_in_both_orders(tmp_path):
+    for first, second in ((-41.0, -47.0), (-47.0, -41.0)):
+        table, windows = spectrum_table({"ch1": ssb("ch1", image_db=first), "ch3": ssb("ch3", image_db=second)})
+        core = {"time": table["time"], "tank_i": table["lo_i"], "tank_q": table["lo_q"]}
+        write_run(tmp_path, "core.txt", core, windows)
+        figures = run_post("core", tmp_path)
+        assert figures["image_dbc"] == pytest.approx(-41.0, abs=0.05)
+        assert figures["ch1_image_dbc"] == pytest.approx(first, abs=0.05)
+
+
+def test_post_function_counts_channels(tmp_path):
+    table, windows = spectrum_table({"ch2": plain("ch2", 0.1), "ch1": plain("ch1", 0.1),
+                                     "ch3": plain("ch3", 0.1, lag_deg=-90.0)})
+    table["p_vcc"] = np.full_like(table["time"], 0.11)
+    table["p_vlogic"] = np.full_like(table["time"], 0.001)
+    write_run(tmp_path, "function.txt", table, windows)
+    figures = run_post("function", tmp_path)
+    assert figures["channels_ok"] == 2
+    assert figures["ch3_ok"] == 0
+    assert figures["power_mw"] == pytest.approx(111.0, rel=1e-3)
 
 
 def test_select_edges_names_and_times():
@@ -371,3 +401,37 @@ def test_interpolation_floor_at_coarse_steps():
     assert figures["spur_dbc"] < -130.0
     assert figures["harmonic_dbc"] < -130.0
     assert figures["image_dbc"] < -130.0
+
+
+@pytest.mark.parametrize("on_q", [False, True])
+def test_spur_and_ripple_on_either_output(on_q):
+    carrier = CARRIER["ch3"]
+    make_i, make_q = plain("ch3")
+
+    def planted(make, t):
+        return (make(t) + tone(t, carrier + 2 * F16, 0.25 * db(-28.0))
+                + tone(t, carrier + F_REP, 0.25 * db(-43.0)))
+
+    channel = ((make_i, lambda t: planted(make_q, t)) if on_q else (lambda t: planted(make_i, t), make_q))
+    table, windows = spectrum_table({"ch1": ssb("ch1"), "ch3": channel})
+    figures = lomeas.spectrum_figures(table, windows)
+    assert figures["spur_dbc"] == pytest.approx(-28.0, abs=0.05)
+    assert figures["ripple_dbc"] == pytest.approx(-43.0, abs=0.05)
+
+
+def test_iq_phase_worst_in_both_orders():
+    for first, second in ((93.0, 88.5), (88.5, 93.0)):
+        table, windows = spectrum_table({"ch1": ssb("ch1", lag_deg=first), "ch3": ssb("ch3", lag_deg=second)})
+        assert lomeas.spectrum_figures(table, windows)["iq_phase_deg"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_power_worst_window_in_both_orders(tmp_path):
+    for powers in ((0.10, 0.12, 0.11), (0.12, 0.10, 0.11)):
+        table, windows = spectrum_table({"ch2": plain("ch2", 0.1), "ch1": plain("ch1", 0.1), "ch3": plain("ch3", 0.1)})
+        p_vcc = np.zeros_like(table["time"])
+        for (_, start), power in zip(windows, powers):
+            p_vcc[(table["time"] >= start - 0.1 * T_REP) & (table["time"] <= start + 1.1 * T_REP)] = power
+        table["p_vcc"] = p_vcc
+        table["p_vlogic"] = np.zeros_like(table["time"])
+        write_run(tmp_path, "function.txt", table, windows)
+        assert run_post("function", tmp_path)["power_mw"] == pytest.approx(120.0, rel=1e-3)
