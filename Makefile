@@ -54,7 +54,7 @@ sim: all
 # Long sweeps
 # ----------------------------------------------------------------------------
 
-# Spectrum bench at typical for every trim code; results in build/trim/
+# Core bench at typical for every trim code; results in build/trim/
 trim-sweep: all
 	bash scripts/trim_sweep.sh
 

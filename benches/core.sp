@@ -4,11 +4,11 @@ ssb_core alone: tank waveforms of both mixers on channels 1 and 3
 * ----------------------------------------------------------------------------
 .include ../circuit/bias.spice
 .include ../circuit/coil.spice
+.include ../circuit/divchain.spice
 .include ../circuit/ssb_core.spice
+.include ../circuit/trim_table.spice
 
-.param code   = 3
 .param per16  = {1/499.2e6}
-.param edge16 = 80p
 .param period = {2/499.2e6}
 .param hop    = 30.2n
 
@@ -35,24 +35,36 @@ Ri2n   si2n  i2n   100
 Rq2p   sq2p  q2p   100
 Rq2n   sq2n  q2n   100
 
-* f0/16 square waves at 1.4 V, 125 mV per side, through 30 ohm
-Vi16p  si16p 0 pulse(1.275 1.525 {0.75*per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
-Vi16n  si16n 0 pulse(1.525 1.275 {0.75*per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
-Vq16p  sq16p 0 pulse(1.275 1.525 {per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
-Vq16n  sq16n 0 pulse(1.525 1.275 {per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
-Ri16p  si16p i16p  30
-Ri16n  si16n i16n  30
-Rq16p  sq16p q16p  30
-Rq16n  sq16n q16n  30
+* f0/16 from the divider's last latch outputs (1.08 kohm rsil loads, 0.2 mA
+* switched with 60 ps edges) through copies of the divider's output followers
+.subckt latchout vcc gnd op on params: start=0
+XRp    vcc   op    gnd rsil w=0.5u l=77.4u b=0
+XRn    vcc   on    gnd rsil w=0.5u l=77.4u b=0
+Ip     op    gnd   pulse(0 0.2m {start} 60p 60p {per16/2 - 60p} {per16})
+In     on    gnd   pulse(0.2m 0 {start} 60p 60p {per16/2 - 60p} {per16})
+Cp     op    gnd   20f
+Cn     on    gnd   20f
+.ends latchout
+
+Xli16  vcc 0 m4p m4n latchout start={0.75*per16 - 30p}
+Xlq16  vcc 0 s4p s4n latchout start={per16 - 30p}
+Xfi16p vcc 0 m4p i16p follower rlen=272u
+Xfi16n vcc 0 m4n i16n follower rlen=272u
+Xfq16p vcc 0 s4p q16p follower rlen=272u
+Xfq16n vcc 0 s4n q16n follower rlen=272u
+Ci16p  i16p  0     20f
+Ci16n  i16n  0     20f
+Cq16p  q16p  0     20f
+Cq16n  q16n  0     20f
 
 * channel 1 until the hop, channel 3 after it
 Vsb    ssb   0     pwl(0 0 {hop} 0 {hop + 50p} {vdd})
 Vsbb   ssbb  0     pwl(0 {vdd} {hop} {vdd} {hop + 50p} 0)
 Rsb    ssb   sb    100
 Rsbb   ssbb  sbb   100
-Vtrim0 trim0 0     {vlogic*(code - 2*floor(code/2))}
-Vtrim1 trim1 0     {vlogic*(floor(code/2) - 2*floor(code/4))}
-Vtrim2 trim2 0     {vlogic*floor(code/4)}
+Vtrim0 trim0 0     {vlogic*trim_bit0}
+Vtrim1 trim1 0     {vlogic*trim_bit1}
+Vtrim2 trim2 0     {vlogic*trim_bit2}
 
 * ============================================================================
 * core, coils and output multiplexer inputs

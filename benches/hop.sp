@@ -26,7 +26,7 @@ Adrive   [chan1_d chan0_d] [chan1 chan0] drive_out
 .option method=gear reltol=1e-4
 .control
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(chan1) v(chan0)
-tran 1p 87n 0 2p uic
+tran 1p 87n 0 3p uic
 rusage time
 
 let lo_i = v(lo_i_p) - v(lo_i_n)

@@ -38,30 +38,44 @@ Cw2  e2 gnd 10f                                   ; estimated wire load
 .ends ssb_cell
 
 * ============================================================================
-* f0/16 low-pass and AC coupling
+* f0/16 limiter, low-pass, followers and AC coupling
 * ============================================================================
+* The limiter gives the divider followers a base load only and restores a
+* square of fixed I*R swing. The three poles sit ahead of the followers, so
+* cap_cmim and rsil set them and the gate capacitance does not. Impedance
+* rises along the ladder to keep the sections apart.
 
-.subckt ssb_lowpass inp inn outp outn bias gnd
+.subckt ssb_lowpass vcc gnd vbn inp inn outp outn bias
 
-* pole 1
-XR1p inp  n1p gnd rsil w=4u l=4.5u b=0            ; 10 ohm, adds to the 30 ohm driver
-XR1n inn  n1n gnd rsil w=4u l=4.5u b=0            ; as XR1p
-XC1  n1p  n1n cap_cmim w=48u l=48u                ; 3.4 pF differential
+* limiter, pole 1 in its load
+XQlp  xn   inp  lim  gnd npn13G2 Nx=1             ; switches fully on the 0.4 to 0.5 Vppd follower swing
+XQln  xp   inn  lim  gnd npn13G2 Nx=1             ; as XQlp
+XMl   lim  vbn  gnd  gnd sg13_lv_nmos w=192u l=1u ng=48 as=65.3p ad=65.3p ps=417u pd=417u  ; 48 units, 1.2 mA
+XRlp  vcc  xp   gnd rsil w=1u l=85.7u b=0         ; 600 ohm, about 0.6 V swing per side
+XRln  vcc  xn   gnd rsil w=1u l=85.7u b=0         ; as XRlp
+XC1   xp   xn   cap_cmim w=13.2u l=13.2u          ; 0.26 pF differential, 500 MHz with the loads
 
 * pole 2
-XR2p n1p  n2p gnd rsil w=2u l=9.5u b=0            ; 37 ohm
-XR2n n1n  n2n gnd rsil w=2u l=9.5u b=0            ; as XR2p
-XC2  n2p  n2n cap_cmim w=29u l=29u                ; 1.3 pF differential
+XR2p  xp   n2p  gnd rsil w=0.5u l=128.6u b=0      ; 1.8 kohm, three times the load
+XR2n  xn   n2n  gnd rsil w=0.5u l=128.6u b=0      ; as XR2p
+XC2   n2p  n2n  cap_cmim w=7.3u l=7.3u            ; 80 fF differential
+
+* pole 3
+XR3p  n2p  n3p  gnd rsil w=0.5u l=321u b=0        ; 4.5 kohm, 2.5 times XR2p
+XR3n  n2n  n3n  gnd rsil w=0.5u l=321u b=0        ; as XR3p
+XC3   n3p  n3n  cap_cmim w=3.7u l=3.7u            ; 20 fF differential, about 7 fF of follower input per side adds
+
+* followers into the gates
+XQfp  vcc  n3p  efp  gnd npn13G2 Nx=1             ; 1.1 mA sinks 2.2 pF of gates at full swing
+XQfn  vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp
+XRfp  efp  gnd  gnd rsil w=0.5u l=81u b=0         ; 1.13 kohm, 1.1 mA; rsil because the node reaches 1.4 V
+XRfn  efn  gnd  gnd rsil w=0.5u l=81u b=0         ; as XRfp
 
 * AC coupling
-XCap n2p  n3p cap_cmim w=52u l=52u                ; 4 pF
-XCan n2n  n3n cap_cmim w=52u l=52u                ; as XCap
-XRbp n3p  bias gnd rsil w=0.5u l=70u b=0          ; 1 kohm gate bias feed
-XRbn n3n  bias gnd rsil w=0.5u l=70u b=0          ; as XRbp
-
-* pole 3, into the gates
-XR3p n3p  outp gnd rsil w=1u l=22u b=0            ; 161 ohm into about 2.2 pF of gates
-XR3n n3n  outn gnd rsil w=1u l=22u b=0            ; as XR3p
+XCap  efp  outp cap_cmim w=75u l=75u              ; 8.4 pF, passes 0.8 of the swing onto 2.2 pF of gates
+XCan  efn  outn cap_cmim w=75u l=75u              ; as XCap
+XRbp  outp bias gnd rsil w=0.5u l=49u b=0         ; 700 ohm, settles the coupling in 8 ns
+XRbn  outn bias gnd rsil w=0.5u l=49u b=0         ; as XRbp
 
 Cwp  outp gnd 30f                                 ; estimated wire load
 Cwn  outn gnd 30f                                 ; estimated wire load
@@ -89,15 +103,20 @@ XM2  d2 trim2 gnd gnd sg13_lv_nmos w=32u l=0.13u ng=8 as=6.8p ad=5.4p ps=36u pd=
 + trim0 trim1 trim2 tip tin tqp tqn
 
 * lower-pair gate bias, one VBE under the quad bases
+* The gates take their bias through the coupling capacitors' feed resistors.
+* A follower with its collector on vcc drives lpb, so the capacitors charge at
+* power-up without pulling gb down through XRg.
 XRg  vcc  gb   gnd rsil w=0.5u l=214u b=0         ; 150 mV at 50 uA, as the LO common mode
-XQg  gb   gb   lpb gnd npn13G2 Nx=1               ; diode
+XQg  gb   gb   ref gnd npn13G2 Nx=1               ; diode
+XMr  ref  vbn  gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u  ; two units, 50 uA
+XQh  vcc  gb   lpb gnd npn13G2 Nx=1               ; follower at the current of XQg, one VBE under gb
 XMg  lpb  vbn  gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u  ; two units, 50 uA
 XCg  lpb  gnd  cap_cmim w=26u l=26u               ; 1 pF, holds the bias against gate kicks
 XCb  vbn  gnd  cap_cmim w=18u l=18u               ; 0.5 pF tail line decoupling
 
 * f0/16 filters, shared by both mixers
-XFi  i16p i16n i16fp i16fn lpb gnd ssb_lowpass
-XFq  q16p q16n q16fp q16fn lpb gnd ssb_lowpass
+XFi  vcc gnd vbn i16p i16n i16fp i16fn lpb ssb_lowpass
+XFq  vcc gnd vbn q16p q16n q16fp q16fn lpb ssb_lowpass
 
 * I mixer: I2*I16 -+ Q2*Q16
 XCii tip tin i2p i2n i16fp i16fn vcc gnd vbn gnd ssb_cell   ; pair b held off for matched loading

@@ -4,8 +4,9 @@
 * Keyed by the kit's MIM capacitance per area (cap_carea: 1.35 fF/um2 at bcs,
 * 1.5 at typical, 1.65 at wcs), which sets most of the tank's spread.
 * The typical code comes from the transistor sweep of codes 0 to 7 (make
-* trim-sweep). The slow and fast corners hold the typical code until the trim
-* search exists.
+* trim-sweep, core bench on the schematic at typical): code 3 left 0.17 dB
+* between channels 1 and 3, codes 2 and 4 left 1.86 and 1.40 dB. The slow
+* and fast corners hold the typical code until the trim search exists.
 
 .param trim_code_typical = 3
 .param trim_code_wcs     = 3

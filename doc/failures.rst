@@ -69,6 +69,39 @@ benches are in benches/block/ and run with ``scripts/blocksim``.
      - 0.38 degrees of f0/2 quadrature error at slow_hot.
      - The stage 2 dummy on Q2 lacked the followers that stage 2 hangs on I2.
      - The dummy copies stage 2 with its followers (0.02 degrees).
+   * - ssb_core
+     - Tank loaded Q was 5.3.
+     - A 1.2 kohm shunt was too low.
+     - 2.9 kohm across the tank, split into two rsil to vcc.
+   * - ssb_core
+     - 'Timestep too small' in the output followers at trim code 0.
+     - A floating tank capacitor left a lightly damped common-mode resonance
+       near 13 GHz that the followers drove into oscillation.
+     - Tank capacitors to ground, shunt split to vcc.
+   * - ssb_core
+     - Channel 1 stood 2.8 dB above channel 3 at code 3, and the LSB was 1.8%.
+     - Tank centred low, bank capacitors too large.
+     - Fixed capacitor retuned, bank capacitors 11% smaller.
+   * - ssb_core
+     - In the whole circuit the tanks carried 107 mVppd on channel 1, against
+       140 mVppd in the core's own bench, and the pins 93 mVppd.
+     - The filter presented about 7 pF per side to the divider's 0.4 mA
+       followers, whose falling edges slewed. f0/16 fell from 265 to 111 mVpp
+       per side.
+     - A limiter pair gives the followers a base load only, then a ladder of
+       rising impedance and followers that drive the gates. The tanks now
+       carry 304 mVppd and the pins 445 mVppd on channel 1 at typical.
+   * - ssb_core
+     - A passive ladder alone gave 10 dB on the third harmonic instead of
+       21 dB.
+     - Its sections loaded each other.
+     - Section impedances rise along the ladder (600 ohm, 1.8 kohm,
+       4.5 kohm).
+   * - ssb_core
+     - The tails' VDS fell to 0.21 V at slow_hot for more than 26 ns.
+     - The gate bias sagged while the coupling capacitors charged through
+       3 kohm.
+     - A follower drives the gate bias.
    * - whole circuit
      - Spectrum runs with mismatch stopped with 'timestep too small' in an
        HBT of a diode stack at 100 uA.

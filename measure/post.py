@@ -9,6 +9,7 @@ Reads the tables and marks that the bench deck wrote into the run folder
 Exits non-zero when a file is missing or cannot give a figure.
 """
 
+import math
 import os
 import sys
 
@@ -82,9 +83,15 @@ def core(folder):
         worst = []
         for output in ("tank_i", "tank_q"):
             spectrum = lomeas.Spectrum(time, lomeas.column(table, output), start)
-            worst.append(lomeas.dbc(spectrum.magnitude(image), spectrum.magnitude(lomeas.CARRIER[channel])))
+            carrier = spectrum.magnitude(lomeas.CARRIER[channel])
+            worst.append(lomeas.dbc(spectrum.magnitude(image), carrier))
+            figures[f"{channel}_{output}_mvppd"] = 2000.0 * carrier
         figures[f"{channel}_image_dbc"] = max(worst)
-    figures["image_dbc"] = max(figures.values())
+    figures["image_dbc"] = max(figures[f"{channel}_image_dbc"] for channel, _ in windows(marks))
+    if {"ch1_tank_i_mvppd", "ch3_tank_i_mvppd"} <= set(figures):
+        figures["balance_db"] = max(
+            abs(20.0 * math.log10(figures[f"ch1_{output}_mvppd"] / figures[f"ch3_{output}_mvppd"]))
+            for output in ("tank_i", "tank_q"))
     return figures
 
 

@@ -6,8 +6,8 @@ Iref    vcc ibias 100u
 Rref    vcc ibias 1meg
 Xbias   vcc 0 ibias vbn bias
 
-* tail load: about 1800 units, as the whole circuit
-XMload  dload vbn 0 0 sg13_lv_nmos w=7200u l=1u ng=1800 as=2.45e-9 ad=2.45e-9 ps=15.6m pd=15.6m
+* tail load: 2000 units, more than the whole circuit carries
+XMload  dload vbn 0 0 sg13_lv_nmos w=8000u l=1u ng=2000 as=2.72e-9 ad=2.72e-9 ps=17.4m pd=17.4m
 Vload   dload 0 0.6
 
 * current step on the reference for the loop's step response
@@ -24,7 +24,7 @@ meas tran vmax max v(vbn) from=40n to=80n
 meas tran vmin min v(vbn) from=41n to=80n
 meas tran vend find v(vbn) at=79n
 let settle_ns = t_settle*1e9
-let tail_ua = -iload*1e6/1800
+let tail_ua = -iload*1e6/2000
 let undershoot_pct = 100*(vend - vmin)/(vbn_final - vend)
 echo "vbn_v = $&vbn_final"
 echo "unit_tail_ua = $&tail_ua"

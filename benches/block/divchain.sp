@@ -61,12 +61,13 @@ XquadQ4 vload q2p q2n quadpair
 XmuxQ   vload q2p q2n lomuxin
 
 * ----------------------------------------------------------------------------
-* f0/16 loads: filter inputs and converter input or its dummy
+* f0/16 loads: limiter inputs of the mixer filters and converter input or its dummy
 * ----------------------------------------------------------------------------
-.subckt filterin in
-XR in mid 0 rsil w=0.5u l=71.6u b=0
-XC mid 0 cap_cmim w=25.8u l=25.8u
-.ends filterin
+.subckt limitin vload inp inn
+XQp vload inp emit 0 npn13G2 Nx=1
+XQn vload inn emit 0 npn13G2 Nx=1
+Itail emit 0 1.2m
+.ends limitin
 
 .subckt convin vload inp inn
 XQp vload inp emit 0 npn13G2 Nx=1
@@ -74,10 +75,8 @@ XQn vload inn emit 0 npn13G2 Nx=1
 Itail emit 0 0.2m
 .ends convin
 
-XfilterIp i16p filterin
-XfilterIn i16n filterin
-XfilterQp q16p filterin
-XfilterQn q16n filterin
+XlimitI   vload i16p i16n limitin
+XlimitQ   vload q16p q16n limitin
 XconvI    vload i16p i16n convin
 XconvQ    vload q16p q16n convin
 

@@ -40,11 +40,13 @@ Ri2n   si2n  i2n   100
 Rq2p   sq2p  q2p   100
 Rq2n   sq2n  q2n   100
 
-* f0/16 square waves at 1.4 V, 125 mV per side, through 30 ohm
-Vi16p  si16p 0 pulse(1.275 1.525 {0.75*per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
-Vi16n  si16n 0 pulse(1.525 1.275 {0.75*per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
-Vq16p  sq16p 0 pulse(1.275 1.525 {per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
-Vq16n  sq16n 0 pulse(1.525 1.275 {per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
+* f0/16 square waves at the divider followers' level, vcc - 0.94 V, 125 mV
+* per side, through 30 ohm. They ride on vcc, so the limiter bases never sit
+* above an unpowered core during the ramp.
+Vi16p  si16p vcc pulse(-1.065 -0.815 {0.75*per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
+Vi16n  si16n vcc pulse(-0.815 -1.065 {0.75*per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
+Vq16p  sq16p vcc pulse(-1.065 -0.815 {per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
+Vq16n  sq16n vcc pulse(-0.815 -1.065 {per16 - edge16/2} {edge16} {edge16} {per16/2 - edge16} {per16})
 Ri16p  si16p i16p  30
 Ri16n  si16n i16n  30
 Rq16p  sq16p q16p  30
