@@ -34,7 +34,33 @@ figure comes from a model.
 
 RESULTS_TABLE
 
-## 3 Set-up
+## 3 Blocks
+
+Each block is one SPICE file in circuit/. The table below gives each block's
+job and its current from vcc at typical, as its block bench measured it.
+
+| Block | File | Job | mA |
+|---|---|---|---|
+| bias | bias.spice | diode reference from ibias, emitter follower driving the tail gate line vbn through 50 ohm | 0.3 |
+| divchain | divchain.spice | clock receiver, four master-slave CML divide-by-2 stages, f0/2 LO buffers, stage 2 dummy on Q2, f0/16 followers | 14.9 |
+| ssb_core | ssb_core.spice | two SSB mixers of two Gilbert cells each, f0/16 limiters and three-pole low-pass with gate followers, switched crossed lower pairs on Q16, 3-bit trim banks, tank shunts | 15.0 |
+| coil | coil.spice | lumped 2 nH centre-tapped coil, Q of 8 at 3993.6 MHz and 27 C, +0.39 %/K | 0 |
+| lomux | lomux.spice | per output, cascoded degenerated HBT pairs passing f0/2 or the tank, steered tails | 4.3 each |
+| outbuf | outbuf.spice | per output, followers and a cascoded degenerated pair driving the pins | 6.0 each |
+| cml2cmos, level_up | cml2cmos.spice | f0/16 to the 1.2 V clk16 (with an identical copy on Q16), 1.2 V to 2.5 V shifters | 0.4 each |
+| chan_retimer | rtl/chan_retimer.sv | decodes chan1 and chan0, registers sideband and direct on one rising clk16 edge | vlogic |
+
+The sideband is chosen after the f0/16 filters: each Q16 Gilbert cell has two
+lower pairs with crossed gates under one quad, and its tail is steered between
+them. The I16 cells carry the same pair structure, always on. The filters
+therefore never switch, and a hop costs the logic delay, the tail switching and
+the tank settling.
+
+The typical trim code is 3. It was chosen by `make trim-sweep`, which runs the
+core bench on the schematic at typical for codes 0 to 7: code 3 left 0.17 dB
+between channels 1 and 3, codes 2 and 4 left 1.86 and 1.40 dB.
+
+## 4 Set-up
 
 The project needs the `signoff` command, ngspice, Yosys with read_slang, and
 the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `signoff` is the
@@ -52,7 +78,7 @@ Run the tests and the sign-off (the test command, which CI runs):
 `.ci/run` installs the Python packages, prints the pending list and calls
 `make check`.
 
-## 4 Pins
+## 5 Pins
 
 The IP has the pins below. Logic pins are 1.2 V CMOS on vlogic.
 
@@ -73,7 +99,7 @@ together, launched by the user's logic from a rising clk16 edge, so that
 neither bit reaches the retiming flops inside their setup and hold window.
 An asynchronous select can otherwise be caught on two different edges.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
