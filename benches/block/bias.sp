@@ -1,4 +1,7 @@
 bias block bench: power-up of the gate line under the full tail load
+* ----------------------------------------------------------------------------
+* bias.sp   Bias start-up and loop step block testbench
+* ----------------------------------------------------------------------------
 .include ../../circuit/bias.spice
 
 Vvcc    vcc 0 pwl(0 0 2n {vdd})

@@ -1,4 +1,7 @@
 cml2cmos and level_up block bench
+* ----------------------------------------------------------------------------
+* cml2cmos.sp   Converter and level shifter block testbench
+* ----------------------------------------------------------------------------
 .include ../../circuit/bias.spice
 .include ../../circuit/cml2cmos.spice
 
