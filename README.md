@@ -28,11 +28,42 @@ retimer is SystemVerilog synthesised onto sg13g2_stdcell.
 
 ## 2 Results
 
-The table below gives the figures of the last runs. Each figure names the run
-that made it. All come from the schematic (no block is drawn yet), and no
-figure comes from a model.
+The table below gives the worst figure of each row over the four corners
+(typical, slow_cold, slow_hot, fast_cold) and, where the row says so, five
+fixed-seed mismatch samples at typical. Every figure comes from the schematic,
+with estimated wire loads, in the `signoff run signoff/orphase.toml` of CI on
+a clean clone on 2026-12-20, except the core bench's, which comes from
+`signoff sim signoff/orphase.toml core --corner typical` on the same day. No
+block is drawn yet, and no figure comes from a model.
 
-RESULTS_TABLE
+| Row | Specification | Worst | Where | Status |
+|---|---|---|---|---|
+| function (channels in I and Q) | 3 | 3 | every corner | met |
+| power | 180 mW or less at typical | 129.1 mW | typical | met |
+| hop settling | 6 ns or less | 4.93 ns | slow_cold | met |
+| image | -30 dBc or lower | -49.8 dBc | slow_hot | met |
+| image with mismatch | -30 dBc or lower | -30.8 dBc | typical, sample 2 | met, 0.8 dB of margin |
+| image stretch | -40 dBc or lower | -30.8 dBc | typical, sample 2 | missed (stretch) |
+| spurs | -25 dBc or lower | -26.6 dBc | fast_cold | met |
+| spurs with mismatch | -25 dBc or lower | -29.0 dBc | typical, sample 1 | met |
+| ripple sidebands | -40 dBc or lower | -34.5 dBc | slow_cold | missed, pending |
+| ripple stretch | -50 dBc or lower | -34.5 dBc | slow_cold | missed (stretch) |
+| amplitude | 300 mVppd or more | 156 mVppd | slow_hot | missed, pending |
+| channel 1 against 3 | 1.5 dB or less | 5.15 dB | fast_cold | missed, pending (typical code at every corner) |
+| I/Q phase error | 4 degrees or less | 0.09 degrees | slow_hot | met |
+| I/Q phase error with mismatch | 4 degrees or less | 1.58 degrees | typical, sample 2 | met |
+| model agreement | 3 dB or less | | | no model yet, pending |
+| logic bench, reset test, slack, routing | | | | not built yet, pending |
+| bias start-up (own row) | 20 ns or less | 19.7 ns | slow_hot | met |
+| bias loop step undershoot (own row) | 30% or less | 12.9% | slow_hot | met |
+| core bench image (no row yet) | | -59.7 dBc | typical | recorded |
+
+At typical the outputs carry 447 mVppd on channels 1 and 3 and 788 mVppd on
+channel 2, with carrier harmonics (reported, not judged) up to -6.6 dBc. Each
+whole-circuit run prints the analysis time that ngspice reports (`cpu_s`): in CI, with eight runs at a
+time on eight cores, the function and spectrum runs took 9 to 12 CPU minutes
+and the hop runs 27 to 37. Whole-circuit runs are not yet within the aim of
+4 CPU minutes.
 
 ## 3 Blocks
 
@@ -67,7 +98,7 @@ the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `signoff` is the
 project's sign-off: only a last line that reads SIGNOFF PASS is signed off.
 Rows not met yet, and parts not built yet, stand in `signoff/pending`.
 
-Run the function bench at typical (the main simulation, about 7 CPU minutes):
+Run the function bench at typical (the main simulation, about 11 CPU minutes):
 
     make sim BENCH=function CORNER=typical
 
