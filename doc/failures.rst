@@ -136,3 +136,9 @@ benches are in benches/block/ and run with ``scripts/blocksim``.
      - A netlist cell is included as it is.
      - The top level includes the built netlist, and sign-off supplies the
        kit cells that it uses.
+   * - hop bench
+     - In the first full sign-off run every hop run ended without a figure.
+     - The 87 ns run passed sign-off's 30 minute time-out with eight runs
+       sharing eight cores.
+     - patience = 2 in the configuration. The runs then took 27 to 37 CPU
+       minutes. A shorter run is still open (pending item cpu_time).
