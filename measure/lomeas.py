@@ -220,6 +220,14 @@ def iq_phase_error(spectrum_i, spectrum_q, channel):
     return wrap_degrees(lag - 90.0)
 
 
+def balance_db(amplitudes, outputs):
+    """Worst channel 1 to 3 ratio over the outputs, or None without both."""
+    if not all((channel, output) in amplitudes for channel in ("ch1", "ch3") for output in outputs):
+        return None
+    return max(abs(20.0 * math.log10(amplitudes[("ch1", output)] / amplitudes[("ch3", output)]))
+               for output in outputs)
+
+
 WORST = {
     "image_dbc": max,
     "spur_dbc": max,
@@ -250,10 +258,9 @@ def spectrum_figures(table, windows, out_i="lo_i", out_q="lo_q"):
     for (channel, output), amplitude in amplitudes.items():
         figures[f"{channel}_{output}_mvppd"] = 2000.0 * amplitude
     figures["iq_phase_deg"] = max(phases)
-    if all((channel, output) in amplitudes for channel in ("ch1", "ch3") for output in "iq"):
-        figures["balance_db"] = max(
-            abs(20.0 * math.log10(amplitudes[("ch1", output)] / amplitudes[("ch3", output)]))
-            for output in "iq")
+    balance = balance_db(amplitudes, "iq")
+    if balance is not None:
+        figures["balance_db"] = balance
     missing = {"image_dbc", "balance_db"} - set(figures)
     if missing:
         raise MeasureError(f"channels 1 and 3 are both needed for {sorted(missing)}")

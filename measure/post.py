@@ -9,7 +9,6 @@ Reads the tables and marks that the bench deck wrote into the run folder
 Exits non-zero when a file is missing or cannot give a figure.
 """
 
-import math
 import os
 import sys
 
@@ -76,6 +75,7 @@ def core(folder):
     marks = lomeas.read_marks(os.path.join(folder, "marks.txt"))
     time = lomeas.column(table, "time")
     figures = {}
+    amplitudes = {}
     for channel, start in windows(marks):
         image = lomeas.image_frequency(channel)
         if image is None:
@@ -86,12 +86,12 @@ def core(folder):
             carrier = spectrum.magnitude(lomeas.CARRIER[channel])
             worst.append(lomeas.dbc(spectrum.magnitude(image), carrier))
             figures[f"{channel}_{output}_mvppd"] = 2000.0 * carrier
+            amplitudes[(channel, output)] = carrier
         figures[f"{channel}_image_dbc"] = max(worst)
     figures["image_dbc"] = max(figures[f"{channel}_image_dbc"] for channel, _ in windows(marks))
-    if {"ch1_tank_i_mvppd", "ch3_tank_i_mvppd"} <= set(figures):
-        figures["balance_db"] = max(
-            abs(20.0 * math.log10(figures[f"ch1_{output}_mvppd"] / figures[f"ch3_{output}_mvppd"]))
-            for output in ("tank_i", "tank_q"))
+    balance = lomeas.balance_db(amplitudes, ("tank_i", "tank_q"))
+    if balance is not None:
+        figures["balance_db"] = balance
     return figures
 
 
