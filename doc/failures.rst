@@ -9,8 +9,13 @@ Orphase design failures
 1 Circuits
 ==========
 
-Each failure below was seen in a simulation of this repository. The block
-benches are in benches/block/ and run with ``scripts/blocksim``.
+Each failure below was seen in a simulation of this repository, on the
+schematic at the corner named (typical where none is). Block figures come
+from the block benches in benches/block/, run with ``scripts/blocksim``.
+Whole-circuit figures come from ngspice runs of circuit/orphase.spice with
+the benches' harness at typical on 2026-12-19 and 2026-12-20, and sign-off
+figures from ``signoff run signoff/orphase.toml`` of the same days. No figure
+comes from a model or an extracted layout.
 
 .. list-table::
    :header-rows: 1

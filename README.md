@@ -68,7 +68,8 @@ and the hop runs 27 to 37. Whole-circuit runs are not yet within the aim of
 ## 3 Blocks
 
 Each block is one SPICE file in circuit/. The table below gives each block's
-job and its current from vcc at typical, as its block bench measured it.
+job and its current from vcc at typical, as its block bench measured it on
+the schematic (benches/block/, `scripts/blocksim`).
 
 | Block | File | Job | mA |
 |---|---|---|---|
