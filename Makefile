@@ -8,13 +8,13 @@ LIB_TYP  := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON   ?= python3
 CORNER   ?= typical
-BENCH    ?= function
+BENCH    ?= spectrum
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl test check signoff sim trim-sweep clean
+.PHONY: all rtl layout test check signoff sim trim-sweep clean
 
 all: rtl
 
@@ -31,6 +31,16 @@ build/rtl/chan_retimer.json: rtl/chan_retimer.sv logic/synth.tcl
 build/rtl/chan_retimer.spice: build/rtl/chan_retimer.json scripts/json2spice.py
 	$(PYTHON) scripts/json2spice.py $< $(CELLS) --top chan_retimer \
 	    --ports "clk16 rst_n chan1 chan0 sideband direct" -o $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: build/gds/ssb_core.gds
+
+build/gds/ssb_core.gds: layout/ssb_core.py circuit/ssb_core.spice
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/ssb_core.py -rd out=$@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -34,16 +34,17 @@ def stop_time(marks):
 def spectrum(folder):
     table = lomeas.read_table(os.path.join(folder, "spectrum.txt"))
     marks = lomeas.read_marks(os.path.join(folder, "marks.txt"))
-    return lomeas.spectrum_figures(table, windows(marks))
+    figures = lomeas.spectrum_figures(table, windows(marks))
+    figures.update(function(table, windows(marks)))
+    return figures
 
 
-def function(folder):
-    table = lomeas.read_table(os.path.join(folder, "function.txt"))
-    marks = lomeas.read_marks(os.path.join(folder, "marks.txt"))
+def function(table, found):
+    """Channels that work in I and Q, and the worst window's power."""
     figures = {}
     good = 0
     power = []
-    for channel, start in windows(marks):
+    for channel, start in found:
         check = lomeas.channel_check(table, channel, start)
         good += int(check["ok"])
         figures[f"{channel}_ok"] = int(check["ok"])
@@ -71,24 +72,66 @@ def hop(folder):
 
 
 def core(folder):
+    """Tank, gate and lower-pair figures of the core bench.
+
+    gate_i and gate_q are the lower-pair gate voltages of the I16 and Q16
+    paths. pair_diff and pair_sum are the difference and the sum of the two
+    degeneration drops of one always-on lower pair, so their ratio is the
+    pair's steering and the spectrum of pair_diff is that of its current.
+    """
     table = lomeas.read_table(os.path.join(folder, "core.txt"))
-    marks = lomeas.read_marks(os.path.join(folder, "marks.txt"))
+    found = windows(lomeas.read_marks(os.path.join(folder, "marks.txt")))
     time = lomeas.column(table, "time")
     figures = {}
     amplitudes = {}
-    for channel, start in windows(marks):
+    worst = {"image_dbc": [], "h3_dbc": [], "tank_mvppd": [], "gate_mvppd": [],
+             "gate_h3_dbc": [], "pair_h3_dbc": [], "steering": []}
+    for channel, start in found:
         image = lomeas.image_frequency(channel)
         if image is None:
             raise lomeas.MeasureError("the core bench has no channel 2 window")
-        worst = []
+        carrier_frequency = lomeas.CARRIER[channel]
+        third = lomeas.F2 - 3.0 * (carrier_frequency - lomeas.F2)
+
+        # tanks
+        images = []
+        thirds = []
         for output in ("tank_i", "tank_q"):
             spectrum = lomeas.Spectrum(time, lomeas.column(table, output), start)
-            carrier = spectrum.magnitude(lomeas.CARRIER[channel])
-            worst.append(lomeas.dbc(spectrum.magnitude(image), carrier))
+            carrier = spectrum.magnitude(carrier_frequency)
+            images.append(lomeas.dbc(spectrum.magnitude(image), carrier))
+            thirds.append(lomeas.dbc(spectrum.magnitude(third), carrier))
             figures[f"{channel}_{output}_mvppd"] = 2000.0 * carrier
             amplitudes[(channel, output)] = carrier
-        figures[f"{channel}_image_dbc"] = max(worst)
-    figures["image_dbc"] = max(figures[f"{channel}_image_dbc"] for channel, _ in windows(marks))
+            worst["tank_mvppd"].append(2000.0 * carrier)
+        figures[f"{channel}_image_dbc"] = max(images)
+        figures[f"{channel}_h3_dbc"] = max(thirds)
+        worst["image_dbc"].append(max(images))
+        worst["h3_dbc"].append(max(thirds))
+
+        # lower-pair gates
+        for path in ("gate_i", "gate_q"):
+            spectrum = lomeas.Spectrum(time, lomeas.column(table, path), start)
+            fundamental = spectrum.magnitude(lomeas.F16)
+            figures[f"{channel}_{path}_mvppd"] = 2000.0 * fundamental
+            worst["gate_mvppd"].append(2000.0 * fundamental)
+            worst["gate_h3_dbc"].append(lomeas.dbc(spectrum.magnitude(3.0 * lomeas.F16), fundamental))
+
+        # lower pair
+        current = lomeas.Spectrum(time, lomeas.column(table, "pair_diff"), start)
+        pair_h3 = lomeas.dbc(current.magnitude(3.0 * lomeas.F16), current.magnitude(lomeas.F16))
+        figures[f"{channel}_pair_h3_dbc"] = pair_h3
+        worst["pair_h3_dbc"].append(pair_h3)
+        difference = lomeas.resample(time, lomeas.column(table, "pair_diff"), start, lomeas.T_REP)
+        total = lomeas.resample(time, lomeas.column(table, "pair_sum"), start, lomeas.T_REP)
+        if (total <= 0.0).any():
+            raise lomeas.MeasureError(f"{channel}: lower-pair tail current not positive")
+        steering = float((abs(difference) / total).max())
+        figures[f"{channel}_steering"] = steering
+        worst["steering"].append(steering)
+
+    for name, values in worst.items():
+        figures[name] = min(values) if name.endswith("mvppd") else max(values)
     balance = lomeas.balance_db(amplitudes, ("tank_i", "tank_q"))
     if balance is not None:
         figures["balance_db"] = balance
@@ -107,7 +150,7 @@ def cpu_seconds(folder):
     return None
 
 
-BENCHES = {"spectrum": spectrum, "function": function, "hop": hop, "core": core}
+BENCHES = {"spectrum": spectrum, "hop": hop, "core": core}
 
 
 def main(argv):

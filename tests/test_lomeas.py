@@ -355,8 +355,22 @@ def run_post(bench, folder):
 
 def test_post_prints_spectrum_figures(tmp_path):
     table, windows = spectrum_table({"ch1": ssb("ch1", image_db=-34.0), "ch3": ssb("ch3", image_db=-36.0)})
+    table["p_vcc"] = np.full_like(table["time"], 0.12)
+    table["p_vlogic"] = np.full_like(table["time"], 0.002)
     write_run(tmp_path, "spectrum.txt", table, windows)
-    assert run_post("spectrum", tmp_path)["image_dbc"] == pytest.approx(-34.0, abs=0.05)
+    figures = run_post("spectrum", tmp_path)
+    assert figures["image_dbc"] == pytest.approx(-34.0, abs=0.05)
+    assert figures["channels_ok"] == 2
+    assert figures["power_mw"] == pytest.approx(122.0, rel=1e-3)
+
+
+def test_post_spectrum_without_power_fails(tmp_path):
+    table, windows = spectrum_table({"ch1": ssb("ch1"), "ch3": ssb("ch3")})
+    write_run(tmp_path, "spectrum.txt", table, windows)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "post.py"), "spectrum", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "p_vcc" in result.stderr
 
 
 def test_post_core_image_in_both_orders(tmp_path):
@@ -369,13 +383,13 @@ def test_post_core_image_in_both_orders(tmp_path):
         assert figures["ch1_image_dbc"] == pytest.approx(first, abs=0.05)
 
 
-def test_post_function_counts_channels(tmp_path):
+def test_post_spectrum_counts_channels(tmp_path):
     table, windows = spectrum_table({"ch2": plain("ch2", 0.1), "ch1": plain("ch1", 0.1),
                                      "ch3": plain("ch3", 0.1, lag_deg=-90.0)})
     table["p_vcc"] = np.full_like(table["time"], 0.11)
     table["p_vlogic"] = np.full_like(table["time"], 0.001)
-    write_run(tmp_path, "function.txt", table, windows)
-    figures = run_post("function", tmp_path)
+    write_run(tmp_path, "spectrum.txt", table, windows)
+    figures = run_post("spectrum", tmp_path)
     assert figures["channels_ok"] == 2
     assert figures["ch3_ok"] == 0
     assert figures["power_mw"] == pytest.approx(111.0, rel=1e-3)
@@ -433,5 +447,5 @@ def test_power_worst_window_in_both_orders(tmp_path):
             p_vcc[(table["time"] >= start - 0.1 * T_REP) & (table["time"] <= start + 1.1 * T_REP)] = power
         table["p_vcc"] = p_vcc
         table["p_vlogic"] = np.zeros_like(table["time"])
-        write_run(tmp_path, "function.txt", table, windows)
-        assert run_post("function", tmp_path)["power_mw"] == pytest.approx(120.0, rel=1e-3)
+        write_run(tmp_path, "spectrum.txt", table, windows)
+        assert run_post("spectrum", tmp_path)["power_mw"] == pytest.approx(120.0, rel=1e-3)
