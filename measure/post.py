@@ -10,6 +10,7 @@ Exits non-zero when a file is missing or cannot give a figure.
 """
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -36,6 +37,7 @@ def spectrum(folder):
     marks = lomeas.read_marks(os.path.join(folder, "marks.txt"))
     figures = lomeas.spectrum_figures(table, windows(marks))
     figures.update(function(table, windows(marks)))
+    figures["soa_warnings"] = soa_warnings(folder)
     return figures
 
 
@@ -53,6 +55,29 @@ def function(table, found):
         power.append(lomeas.mean_power(table, start, lomeas.T_REP))
     figures["channels_ok"] = good
     figures["power_mw"] = 1000.0 * max(power)
+    return figures
+
+
+def ripple(folder):
+    """Ripple sidebands on each side of the carrier, worst over outputs."""
+    table = lomeas.read_table(os.path.join(folder, "ripple.txt"))
+    marks = lomeas.read_marks(os.path.join(folder, "marks.txt"))
+    time = lomeas.column(table, "time")
+    figures = {}
+    for channel, start in windows(marks):
+        if channel not in lomeas.CARRIER:
+            raise lomeas.MeasureError(f"unknown channel '{channel}'")
+        carrier_frequency = lomeas.CARRIER[channel]
+        sides = {"upper": [], "lower": [], "worst": []}
+        for output in ("lo_i", "lo_q"):
+            spectrum = lomeas.Spectrum(time, lomeas.column(table, output), start)
+            carrier = spectrum.magnitude(carrier_frequency)
+            sides["upper"].append(lomeas.dbc(spectrum.magnitude(carrier_frequency + lomeas.F_REP), carrier))
+            sides["lower"].append(lomeas.dbc(spectrum.magnitude(carrier_frequency - lomeas.F_REP), carrier))
+            sides["worst"].append(lomeas.output_figures(spectrum, channel)["ripple_dbc"])
+        for side, values in sides.items():
+            figures[f"{channel}_ripple_{side}_dbc"] = max(values)
+    figures["ripple_dbc"] = max(value for name, value in figures.items() if name.endswith("_worst_dbc"))
     return figures
 
 
@@ -138,6 +163,24 @@ def core(folder):
     return figures
 
 
+def soa_warnings(folder):
+    """Safe-operating-area warnings in the run's log.
+
+    ngspice prints them only under .option warn=1, so a deck without it
+    cannot give the figure.
+    """
+    try:
+        with open(os.path.join(folder, "run.sp")) as handle:
+            deck = handle.read()
+        with open(os.path.join(folder, "run.log")) as handle:
+            log = handle.read()
+    except OSError as error:
+        raise lomeas.MeasureError(f"{error.filename}: {error.strerror}") from error
+    if not re.search(r"^\s*\.options?\b.*\bwarn\s*=\s*1\b", deck, re.IGNORECASE | re.MULTILINE):
+        raise lomeas.MeasureError("the deck does not set .option warn=1")
+    return sum(1 for line in log.splitlines() if "has exceeded" in line)
+
+
 def cpu_seconds(folder):
     """ngspice's analysis time from the run's log, where there is one."""
     try:
@@ -150,7 +193,7 @@ def cpu_seconds(folder):
     return None
 
 
-BENCHES = {"spectrum": spectrum, "hop": hop, "core": core}
+BENCHES = {"spectrum": spectrum, "hop": hop, "core": core, "ripple": ripple}
 
 
 def main(argv):

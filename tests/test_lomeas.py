@@ -344,6 +344,13 @@ def write_run(folder, name, table, windows):
     with open(folder / "marks.txt", "w") as handle:
         for channel, start in windows:
             handle.write(f"window {channel} {start:.12e}\n")
+    (folder / "run.sp").write_text(RUN_DECK)
+    (folder / "run.log").write_text("Total analysis time (seconds) = 1.5\n")
+
+
+RUN_DECK = "bench\n.option method=trap reltol=1e-4 warn=1 maxwarns=100\n.end\n"
+SOA_LINE = ("Instance: q.xdut.xbias.xqef.qnpn13g2 Model: xdut.xbias.xqef:npn13g2_nx_vbic "
+            "Time: 8.028e-10 |Vce|=1.76616 has exceeded Vce_max=1.6\n")
 
 
 def run_post(bench, folder):
@@ -449,3 +456,66 @@ def test_power_worst_window_in_both_orders(tmp_path):
         table["p_vlogic"] = np.zeros_like(table["time"])
         write_run(tmp_path, "spectrum.txt", table, windows)
         assert run_post("spectrum", tmp_path)["power_mw"] == pytest.approx(120.0, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Safe-operating-area warnings
+# ----------------------------------------------------------------------------
+
+def spectrum_run(folder):
+    table, windows = spectrum_table({"ch1": ssb("ch1"), "ch3": ssb("ch3")})
+    table["p_vcc"] = np.full_like(table["time"], 0.12)
+    table["p_vlogic"] = np.full_like(table["time"], 0.002)
+    write_run(folder, "spectrum.txt", table, windows)
+
+
+def test_soa_warnings_counted(tmp_path):
+    spectrum_run(tmp_path)
+    assert run_post("spectrum", tmp_path)["soa_warnings"] == 0
+    (tmp_path / "run.log").write_text("Note: start\n" + 3 * SOA_LINE + "Total analysis time (seconds) = 1.5\n")
+    assert run_post("spectrum", tmp_path)["soa_warnings"] == 3
+
+
+def post_fails(bench, folder):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "post.py"), bench, str(folder)],
+                            capture_output=True, text=True)
+    return result.returncode != 0
+
+
+def test_soa_warnings_need_the_option(tmp_path):
+    spectrum_run(tmp_path)
+    (tmp_path / "run.sp").write_text("bench\n.option method=trap reltol=1e-4\n.end\n")
+    assert post_fails("spectrum", tmp_path)
+
+
+def test_soa_warnings_need_the_log(tmp_path):
+    spectrum_run(tmp_path)
+    (tmp_path / "run.log").unlink()
+    assert post_fails("spectrum", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Ripple attribution
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("upper_db, lower_db", [(-37.0, -47.0), (-47.0, -37.0)])
+def test_ripple_sides_in_both_orders(tmp_path, upper_db, lower_db):
+    carrier = CARRIER["ch1"]
+    make_i, make_q = plain("ch1")
+
+    def rippled(make, t):
+        return (make(t) + tone(t, carrier + F_REP, 0.25 * db(upper_db))
+                + tone(t, carrier - F_REP, 0.25 * db(lower_db)))
+
+    table, windows = spectrum_table({"ch1": (lambda t: rippled(make_i, t), make_q)})
+    write_run(tmp_path, "ripple.txt", table, windows)
+    figures = run_post("ripple", tmp_path)
+    assert figures["ch1_ripple_upper_dbc"] == pytest.approx(upper_db, abs=0.05)
+    assert figures["ch1_ripple_lower_dbc"] == pytest.approx(lower_db, abs=0.05)
+    assert figures["ripple_dbc"] == pytest.approx(-37.0, abs=0.05)
+
+
+def test_ripple_without_table_fails(tmp_path):
+    table, windows = spectrum_table({"ch1": plain("ch1")})
+    write_run(tmp_path, "spectrum.txt", table, windows)
+    assert post_fails("ripple", tmp_path)

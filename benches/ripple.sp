@@ -1,0 +1,96 @@
+Orphase ripple attribution bench: ripple on one block's supply, channel 1
+* ----------------------------------------------------------------------------
+* ripple.sp   Supply ripple on one block at a time
+* ----------------------------------------------------------------------------
+* The top level is wired here again with one supply net a block. Block
+* ripple_block (1 bias, 2 divchain, 3 ssb_core and coils, 4 lomux, 5 outbuf,
+* 6 cml2cmos and level_up, 7 every block) takes the 20 mVpp square ripple,
+* and every other block runs from the clean ramp. The deck has no default,
+* so that the sweep sets it:
+* signoff sim ... --at ripple_block=1,2,3,4,5,6,7.
+
+.include ../circuit/bias.spice
+.include ../circuit/divchain.spice
+.include ../circuit/ssb_core.spice
+.include ../circuit/coil.spice
+.include ../circuit/lomux.spice
+.include ../circuit/outbuf.spice
+.include ../circuit/cml2cmos.spice
+.include ../build/rtl/chan_retimer.spice
+.include ../circuit/trim_table.spice
+.include rx_quad.spice
+
+.param t_clock  = {1/7987.2e6}
+.param t_ripple = {1/249.6e6}
+
+* ============================================================================
+* supplies
+* ============================================================================
+Vvcc     vcc_ramp 0 pwl(0 0 2n {vdd})
+Vlogic   vlogic   0 pwl(0 0 2n {vlogic})
+Vrip1    vcc_bias vcc_ramp pulse({-10m*(ripple_block==1||ripple_block==7)} {10m*(ripple_block==1||ripple_block==7)} 0 100p 100p {t_ripple/2-100p} {t_ripple})
+Vrip2    vcc_div  vcc_ramp pulse({-10m*(ripple_block==2||ripple_block==7)} {10m*(ripple_block==2||ripple_block==7)} 0 100p 100p {t_ripple/2-100p} {t_ripple})
+Vrip3    vcc_core vcc_ramp pulse({-10m*(ripple_block==3||ripple_block==7)} {10m*(ripple_block==3||ripple_block==7)} 0 100p 100p {t_ripple/2-100p} {t_ripple})
+Vrip4    vcc_mux  vcc_ramp pulse({-10m*(ripple_block==4||ripple_block==7)} {10m*(ripple_block==4||ripple_block==7)} 0 100p 100p {t_ripple/2-100p} {t_ripple})
+Vrip5    vcc_buf  vcc_ramp pulse({-10m*(ripple_block==5||ripple_block==7)} {10m*(ripple_block==5||ripple_block==7)} 0 100p 100p {t_ripple/2-100p} {t_ripple})
+Vrip6    vcc_conv vcc_ramp pulse({-10m*(ripple_block==6||ripple_block==7)} {10m*(ripple_block==6||ripple_block==7)} 0 100p 100p {t_ripple/2-100p} {t_ripple})
+
+Iref     vcc_ramp ibias 100u
+Rref     vcc_ramp ibias 1meg
+
+* ============================================================================
+* clock, pins and loads
+* ============================================================================
+Vclk_p   clk_src_p 0 pulse(-0.3 0.3 0 25p 25p {t_clock/2-25p} {t_clock})
+Vclk_n   clk_src_n 0 pulse(0.3 -0.3 0 25p 25p {t_clock/2-25p} {t_clock})
+Rclk_p   clk_src_p clk_p 50
+Rclk_n   clk_src_n clk_n 50
+
+Vtrim0   trim0 0 pwl(0 0 2n {vlogic*trim_bit0})
+Vtrim1   trim1 0 pwl(0 0 2n {vlogic*trim_bit1})
+Vtrim2   trim2 0 pwl(0 0 2n {vlogic*trim_bit2})
+
+* channel 1 from reset
+Vrst     rst_n 0 pwl(0 0 12n 0 12.1n {vlogic})
+Vchan1   chan1 0 0
+Vchan0   chan0 0 pwl(0 0 2n {vlogic})
+
+Vrx      vrx 0 pwl(0 0 2n 2.5)
+Xrx_i    vrx 0 lo_i_p lo_i_n rx_quad
+Xrx_q    vrx 0 lo_q_p lo_q_n rx_quad
+
+* ============================================================================
+* top level, one supply a block
+* ============================================================================
+Xbias    vcc_bias 0 ibias vbn bias
+Xdiv     vcc_div  0 vbn clk_p clk_n i2p i2n q2p q2n i16p i16n q16p q16n divchain
+Xcore    vcc_core 0 vbn i2p i2n q2p q2n i16p i16n q16p q16n sb sbb trim0 trim1 trim2
++        tip tin tqp tqn ssb_core
+Xcoil_i  tip tin vcc_core coil
+Xcoil_q  tqp tqn vcc_core coil
+Xmux_i   vcc_mux 0 vbn i2p i2n tip tin dir dirb mip min lomux
+Xmux_q   vcc_mux 0 vbn q2p q2n tqp tqn dir dirb mqp mqn lomux
+Xbuf_i   vcc_buf 0 vbn mip min lo_i_p lo_i_n outbuf
+Xbuf_q   vcc_buf 0 vbn mqp mqn lo_q_p lo_q_n outbuf
+Xconv    vcc_conv 0 vlogic vbn i16p i16n clk16 cml2cmos
+Xconv_q  vcc_conv 0 vlogic vbn q16p q16n clk16_dummy cml2cmos
+Xretime  clk16 rst_n chan1 chan0 sideband direct vlogic 0 chan_retimer
+Xshift_s vcc_conv 0 vlogic sideband sb sbb level_up
+Xshift_d vcc_conv 0 vlogic direct dir dirb level_up
+
+.option method=trap reltol=1e-4 klu
+.control
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
+tran 2.5p 24.2n 0 2.5p uic
+rusage time
+
+let lo_i = v(lo_i_p) - v(lo_i_n)
+let lo_q = v(lo_q_p) - v(lo_q_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata ripple.txt lo_i lo_q
+
+echo "window ch1 20.0e-9" > marks.txt
+.endc
+.end
