@@ -14,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout test check signoff sim trim-sweep clean
+.PHONY: all rtl layout test check signoff sim trim-sweep ripple-attribution crossed-corners clean
 
 all: rtl
 
@@ -64,9 +64,19 @@ sim: all
 # Long sweeps
 # ----------------------------------------------------------------------------
 
-# Core bench at typical for every trim code; results in build/trim/
+# Trim bench at 27 C for every code and process; results in build/trim/
 trim-sweep: all
 	bash scripts/trim_sweep.sh
+
+# Ripple on one block's supply at a time, channel 1 at slow_cold
+ripple-attribution: all
+	signoff sim signoff/orphase.toml ripple_attr --corner slow_cold \
+	    --at ripple_block=0,1,2,3,4,5,6,7 -j 4 --out build/ripple_attr | tee build/ripple_attr.txt
+
+# Block benches at the crossed corners
+crossed-corners: all
+	signoff sim signoff/crossed/crossed.toml bias divchain core outpath converter \
+	    -j 4 --out build/crossed | tee build/crossed.txt
 
 clean:
 	rm -rf build

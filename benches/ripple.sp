@@ -4,7 +4,7 @@ Orphase ripple attribution bench: ripple on one block's supply, channel 1
 * ----------------------------------------------------------------------------
 * The top level is wired here again with one supply net a block. Block
 * ripple_block (1 bias, 2 divchain, 3 ssb_core and coils, 4 lomux, 5 outbuf,
-* 6 cml2cmos and level_up, 7 every block) takes the 20 mVpp square ripple,
+* 6 cml2cmos and level_up, 7 every block, 0 none) takes the 20 mVpp square ripple,
 * and every other block runs from the clean ramp. The deck has no default,
 * so that the sweep sets it:
 * signoff sim ... --at ripple_block=1,2,3,4,5,6,7.
@@ -80,7 +80,7 @@ Xshift_d vcc_conv 0 vlogic direct dir dirb level_up
 
 .option method=trap reltol=1e-4 klu
 .control
-save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(i16p) v(i16n) v(xcore.xfi.xp) v(xcore.xfi.xn) v(xcore.i16fp) v(xcore.i16fn)
 tran 2.5p 24.2n 0 2.5p uic
 rusage time
 
@@ -89,7 +89,10 @@ let lo_q = v(lo_q_p) - v(lo_q_n)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata ripple.txt lo_i lo_q
+let divider_i16 = v(i16p) - v(i16n)
+let limiter_i16 = v(xcore.xfi.xp) - v(xcore.xfi.xn)
+let gate_i16 = v(xcore.i16fp) - v(xcore.i16fn)
+wrdata ripple.txt lo_i lo_q divider_i16 limiter_i16 gate_i16
 
 echo "window ch1 20.0e-9" > marks.txt
 .endc

@@ -12,7 +12,11 @@
 .param trim_code_wcs     = 3
 .param trim_code_bcs     = 3
 
-.param trim_code = {cap_carea > 1.575e-15 ? trim_code_wcs : (cap_carea < 1.425e-15 ? trim_code_bcs : trim_code_typical)}
+* trim_force of 0 to 7 sets one code at every corner for a sweep, and -1
+* takes the table.
+.param trim_force = -1
+.param trim_table_code = {cap_carea > 1.575e-15 ? trim_code_wcs : (cap_carea < 1.425e-15 ? trim_code_bcs : trim_code_typical)}
+.param trim_code = {trim_force >= 0 ? trim_force : trim_table_code}
 .param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
 .param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
 .param trim_bit2 = {floor(trim_code/4)}

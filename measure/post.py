@@ -58,6 +58,15 @@ def function(table, found):
     return figures
 
 
+def trim(folder):
+    """Pin amplitudes and balance of channels 1 and 3 at one trim code."""
+    table = lomeas.read_table(os.path.join(folder, "trim.txt"))
+    marks = lomeas.read_marks(os.path.join(folder, "marks.txt"))
+    figures = lomeas.spectrum_figures(table, windows(marks))
+    return {name: figures[name] for name in ("ch1_i_mvppd", "ch1_q_mvppd", "ch3_i_mvppd", "ch3_q_mvppd",
+                                             "balance_db", "image_dbc")}
+
+
 def ripple(folder):
     """Ripple sidebands on each side of the carrier, worst over outputs."""
     table = lomeas.read_table(os.path.join(folder, "ripple.txt"))
@@ -104,13 +113,16 @@ def core(folder):
     degeneration drops of one always-on lower pair, so their ratio is the
     pair's steering and the spectrum of pair_diff is that of its current.
     """
+    import cmath
+    import math
+
     table = lomeas.read_table(os.path.join(folder, "core.txt"))
     found = windows(lomeas.read_marks(os.path.join(folder, "marks.txt")))
     time = lomeas.column(table, "time")
     figures = {}
     amplitudes = {}
     worst = {"image_dbc": [], "h3_dbc": [], "tank_mvppd": [], "gate_mvppd": [],
-             "gate_h3_dbc": [], "pair_h3_dbc": [], "steering": []}
+             "gate_h3_dbc": [], "gate_phase_error_deg": [], "pair_h3_dbc": [], "steering": []}
     for channel, start in found:
         image = lomeas.image_frequency(channel)
         if image is None:
@@ -134,13 +146,19 @@ def core(folder):
         worst["image_dbc"].append(max(images))
         worst["h3_dbc"].append(max(thirds))
 
-        # lower-pair gates
+        # lower-pair gates; Q16 lags I16 by 90 degrees
+        gates = {}
         for path in ("gate_i", "gate_q"):
             spectrum = lomeas.Spectrum(time, lomeas.column(table, path), start)
             fundamental = spectrum.magnitude(lomeas.F16)
+            gates[path] = spectrum.tone(lomeas.F16)
             figures[f"{channel}_{path}_mvppd"] = 2000.0 * fundamental
             worst["gate_mvppd"].append(2000.0 * fundamental)
             worst["gate_h3_dbc"].append(lomeas.dbc(spectrum.magnitude(3.0 * lomeas.F16), fundamental))
+        lag = math.degrees(cmath.phase(gates["gate_i"]) - cmath.phase(gates["gate_q"]))
+        quadrature = lomeas.wrap_degrees(lag - 90.0)
+        figures[f"{channel}_gate_phase_error_deg"] = quadrature
+        worst["gate_phase_error_deg"].append(abs(quadrature))
 
         # lower pair
         current = lomeas.Spectrum(time, lomeas.column(table, "pair_diff"), start)
@@ -193,7 +211,7 @@ def cpu_seconds(folder):
     return None
 
 
-BENCHES = {"spectrum": spectrum, "hop": hop, "core": core, "ripple": ripple}
+BENCHES = {"spectrum": spectrum, "hop": hop, "core": core, "ripple": ripple, "trim": trim}
 
 
 def main(argv):

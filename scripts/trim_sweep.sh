@@ -1,32 +1,19 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# trim_sweep.sh   Core bench at typical for trim codes 0 to 7
+# trim_sweep.sh   Trim codes 0 to 7 at 27 C for each process
 # ----------------------------------------------------------------------------
-# Writes build/trim/codeN runs and build/trim/summary.txt, one line a code
-# with the channel 1 and 3 tank amplitudes and their balance.
+# Runs the trim bench (whole circuit, channels 1 and 3 at the pins) through
+# signoff sim and writes build/trim/summary.txt, one line a process and code.
 set -euo pipefail
 cd "$(dirname "$0")/.."
-root=$(pwd)
 jobs=${JOBS:-4}
-corner=${CORNER:-typical}
 mkdir -p build/trim
 
-# one deck a code, includes made absolute, the code set last so that it wins
-for code in 0 1 2 3 4 5 6 7; do
-    sed -e "s#^\.include \.\./#.include $root/#" \
-        -e "s#^\.end\$#.param trim_code_typical = $code\n.param trim_code_wcs = $code\n.param trim_code_bcs = $code\n.end#" \
-        benches/core.sp > "build/trim/code$code.sp"
+# process corner names, each run at 27 C
+for corner in typical slow_cold fast_cold; do
+    signoff sim signoff/orphase.toml trim --corner "$corner" --at temp=27 \
+        --at trim_force=0,1,2,3,4,5,6,7 -j "$jobs" --out "build/trim/$corner" \
+        > "build/trim/$corner.log" 2>&1 || { tail -n 20 "build/trim/$corner.log"; exit 1; }
 done
 
-printf '%s\n' 0 1 2 3 4 5 6 7 | xargs -P "$jobs" -I{} sh -c \
-    "scripts/blocksim build/trim/code{}.sp $corner > build/trim/code{}.log 2>&1 &&
-     python3 measure/post.py core build/blocksim/code{}/$corner > build/trim/code{}.figures"
-
-{
-    echo "code ch1_tank_i_mvppd ch3_tank_i_mvppd ch1_tank_q_mvppd ch3_tank_q_mvppd balance_db image_dbc"
-    for code in 0 1 2 3 4 5 6 7; do
-        figures=build/trim/code$code.figures
-        value() { awk -v n="$1" '$1 == n {print $3}' "$figures"; }
-        echo "$code $(value ch1_tank_i_mvppd) $(value ch3_tank_i_mvppd) $(value ch1_tank_q_mvppd) $(value ch3_tank_q_mvppd) $(value balance_db) $(value image_dbc)"
-    done
-} | column -t | tee build/trim/summary.txt
+python3 scripts/trim_summary.py build/trim typical slow_cold fast_cold | tee build/trim/summary.txt

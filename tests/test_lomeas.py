@@ -519,3 +519,50 @@ def test_ripple_without_table_fails(tmp_path):
     table, windows = spectrum_table({"ch1": plain("ch1")})
     write_run(tmp_path, "spectrum.txt", table, windows)
     assert post_fails("ripple", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Trim bench
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(0.25, 0.20), (0.20, 0.25)])
+def test_trim_balance_in_both_orders(tmp_path, first, second):
+    table, windows = spectrum_table({"ch1": ssb("ch1", amplitude=first), "ch3": ssb("ch3", amplitude=second)})
+    write_run(tmp_path, "trim.txt", table, windows)
+    figures = run_post("trim", tmp_path)
+    assert figures["balance_db"] == pytest.approx(20 * math.log10(0.25 / 0.20), abs=0.01)
+    assert figures["ch1_i_mvppd"] == pytest.approx(2000 * first, rel=1e-3)
+    assert figures["ch3_q_mvppd"] == pytest.approx(2000 * second, rel=1e-3)
+
+
+def test_trim_needs_both_channels(tmp_path):
+    table, windows = spectrum_table({"ch1": ssb("ch1")})
+    write_run(tmp_path, "trim.txt", table, windows)
+    assert post_fails("trim", tmp_path)
+
+
+def trim_sweep(folder, balances):
+    for code, ratio in enumerate(balances):
+        run = folder / "typical" / "spec" / "trim" / f"typical_temp_27.0_trim_force_{code}.0"
+        run.mkdir(parents=True)
+        table, windows = spectrum_table({"ch1": ssb("ch1", amplitude=0.2 * ratio), "ch3": ssb("ch3", amplitude=0.2)})
+        write_run(run, "trim.txt", table, windows)
+
+
+def summary(folder):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "trim_summary.py"), str(folder), "typical"],
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("balances, best", [((0.7, 0.8, 0.9, 1.05, 1.2, 1.3, 1.4, 1.5), 3),
+                                            ((1.5, 1.4, 1.3, 1.2, 0.97, 0.9, 0.8, 0.7), 4)])
+def test_trim_summary_best_code(tmp_path, balances, best):
+    trim_sweep(tmp_path, balances)
+    result = summary(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert f"best typical code {best} " in result.stdout
+
+
+def test_trim_summary_missing_code_fails(tmp_path):
+    trim_sweep(tmp_path, (0.7, 0.8, 0.9, 1.05, 1.2, 1.3, 1.4))
+    assert summary(tmp_path).returncode != 0

@@ -9,6 +9,7 @@ outpath block bench
 
 .param tka    = 0.1
 .param loa    = 0.125
+.param loaoff = 0.323
 .param ftk    = 4492.8e6
 .param flo    = 3993.6e6
 .param dvcc   = 0.05
@@ -19,11 +20,11 @@ outpath block bench
 * ----------------------------------------------------------------------------
 * vcc steps up by dvcc twice, once per selected input, for the delay
 * sensitivity.
-Vramp   vcc    0      PWL(0 0 2n {vdd} 61n {vdd} 61.1n {vdd+dvcc} 68n {vdd+dvcc}
+Vramp   vcc    0      dc {vdd} PWL(0 0 2n {vdd} 61n {vdd} 61.1n {vdd+dvcc} 68n {vdd+dvcc}
 +                         68.1n {vdd} 91n {vdd} 91.1n {vdd+dvcc})
 Vimux   vcc    vccmux 0
 Vibuf   vcc    vccbuf 0
-Vrx     vrx    0      PWL(0 0 2n 2.5)
+Vrx     vrx    0      dc 2.5 PWL(0 0 2n 2.5)
 
 Iref    vcc ibias 100u
 Rref    vcc ibias 1meg
@@ -32,26 +33,33 @@ Xbias   vcc 0 ibias vbn bias
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* f0/2 from the LO buffer, common mode vcc - 0.15 V, through 100 ohm
-Vlocm   locm   vcc    -0.15
-Vlop    losp   locm   SIN(0 {loa} {flo} 0 0 0)
-Vlon    losn   locm   SIN(0 {loa} {flo} 0 0 180)
+* f0/2 from the LO buffer through 100 ohm. While the tank is selected the
+* off input carries loaoff per side (1293 mVppd, the slow_hot swing of
+* channel 2) with its top at vcc, then loa at vcc - 0.15 V before the
+* switch-over.
+Vloa    loamp  0      PWL(0 {loaoff} 79.5n {loaoff} 79.7n {loa})
+Vlocm   locm   0      PWL(0 {-loaoff} 79.5n {-loaoff} 79.7n -0.15)
+Blop    losp   vcc    V = v(locm) + v(loamp)*sin(2*pi*flo*time)
+Blon    losn   vcc    V = v(locm) - v(loamp)*sin(2*pi*flo*time)
 Rlop    losp   lop    100
 Rlon    losn   lon    100
 
 * Tank at vcc through 150 ohm. Its amplitude steps to 1.5 and 0.25 times
 * typical for the compression, and stays small through the switch-over so
-* that the f0/2 tone stands out.
+* that the f0/2 tone stands out. The AC sources carry the small-signal
+* path response and are zero in the transient.
 Vtka    tkamp  0      PWL(0 {tka} 68n {tka} 68.2n {1.5*tka} 74n {1.5*tka} 74.2n {0.25*tka}
 +                         85n {0.25*tka} 85.2n {tka})
 Btkp    tksp   vcc    V = v(tkamp)*sin(2*pi*ftk*time)
 Btkn    tksn   vcc    V = -v(tkamp)*sin(2*pi*ftk*time)
-Rtkp    tksp   tkp    150
-Rtkn    tksn   tkn    150
+Vtkacp  tksp   tkacp  dc 0 ac 0.5
+Vtkacn  tksn   tkacn  dc 0 ac 0.5 180
+Rtkp    tkacp  tkp    150
+Rtkn    tkacn  tkn    150
 
 * level shifter outputs, 500 ohm and 100 ps edges
 Vdir    dirs   0      PWL(0 0 {tdir} 0 {tdir+100p} {vdd})
-Vdirb   dirbs  0      PWL(0 0 2n {vdd} {tdir} {vdd} {tdir+100p} 0)
+Vdirb   dirbs  0      dc {vdd} PWL(0 0 2n {vdd} {tdir} {vdd} {tdir+100p} 0)
 Rdir    dirs   dir    500
 Rdirb   dirbs  dirb   500
 
@@ -62,8 +70,8 @@ Xmux    vccmux 0 vbn lop lon tkp tkn dir dirb muxp muxn lomux
 Xbuf    vccbuf 0 vbn muxp muxn pinp pinn outbuf
 Xquad   vrx 0 pinp pinn rx_quad
 
-.option method=gear reltol=1e-4
-.save v(pinp) v(pinn) v(muxp) v(muxn) i(Vimux) i(Vibuf) v(dir) v(vbn)
+.option method=gear reltol=1e-4 warn=1 maxwarns=1000
+.save v(pinp) v(pinn) v(muxp) v(muxn) v(tkp) v(tkn) i(Vimux) i(Vibuf) v(dir) v(vbn)
 * The reference charges the tail gates of both blocks in about 50 ns, so
 * the first window opens at 56 ns.
 .tran 5p 97.1n 0 5p uic
@@ -122,8 +130,11 @@ end
 let out_mvppd_tank = 1000*ppw[2]
 let out_mvppd_lo   = 1000*ppw[4]
 let gain_tank      = atk[2]/(2*tka)
-let isolation_db_lo_off = 20*log10(atk[2]/alo[2])
-let isolation_db_tank_off = 20*log10(alo[4]/atk[4])
+* isolation: gain of the selected input over gain of the off input
+let loaoff = 0.323
+let loa = 0.125
+let isolation_db_lo_off = 20*log10((atk[2]/tka)/(alo[2]/loaoff))
+let isolation_db_tank_off = 20*log10((alo[4]/loa)/(atk[4]/tka))
 let isolation_db   = min(isolation_db_lo_off, isolation_db_tank_off)
 let compression_db = 20*log10((atk[0]/0.25)/(atk[1]/1.5))
 
@@ -189,5 +200,28 @@ echo "dly_lo_ps_per_v = $&dly_lo_ps_per_v"
 echo "pin_cm_v = $&pincm"
 echo "mux_cm_v = $&muxcm"
 echo "vbn_v = $&vbnw"
+
+* ----------------------------------------------------------------------------
+* Path response, tank input to pins
+* ----------------------------------------------------------------------------
+* Channels 1 and 3, and the LO third-harmonic products that sit on them
+* (3*f0/2 - f0/16 and 3*f0/2 + f0/16). Rejection is the gain at the carrier
+* over the gain at its product.
+ac dec 200 1e9 3e10
+let hpin = db((v(pinp) - v(pinn))/(v(tkp) - v(tkn)))
+meas ac gain_ch1_db find hpin at=3494.4e6
+meas ac gain_ch3_db find hpin at=4492.8e6
+meas ac gain_11482_db find hpin at=11481.6e6
+meas ac gain_12480_db find hpin at=12480e6
+let tilt = gain_ch1_db - gain_ch3_db
+let reject1 = gain_ch1_db - gain_12480_db
+let reject3 = gain_ch3_db - gain_11482_db
+echo "path_tilt_db = $&tilt"
+echo "h3_product_rejection_ch1_db = $&reject1"
+echo "h3_product_rejection_ch3_db = $&reject3"
+
+* safe-operating-area warnings, and the run's CPU time
+shell echo soa_warnings EQ `grep -c 'has exceeded' run.log` | sed 's/EQ/=/'
+shell python3 -c "import os; p=os.getppid(); g=int(open('/proc/%d/stat' % p).read().split()[3]); q=g if 'ngspice' in open('/proc/%d/comm' % g).read() else p; s=open('/proc/%d/stat' % q).read().split(); print(); print('cpu_s', chr(61), round((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK'), 1))"
 .endc
 .end

@@ -1,0 +1,138 @@
+.. ----------------------------------------------------------------------------
+.. simulation.rst   Whole-circuit run settings and their convergence
+.. ----------------------------------------------------------------------------
+
+=============================
+Orphase simulation settings
+=============================
+
+1 Settings
+==========
+
+The whole-circuit benches run the transistor netlist of every block from a
+supply ramp. Their integration settings below were chosen by the convergence
+check of section 2. Every bench prints the analysis time that ngspice reports
+as ``cpu_s``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 14 16 32
+
+   * - Bench
+     - Method and solver
+     - reltol
+     - Maximum step
+     - Record
+   * - spectrum
+     - trapezoidal, KLU
+     - 1e-3
+     - 4 ps
+     - 46.2 ns: 20 ns power-up, then one 4.006 ns window on channels 2, 1
+       and 3, each 6.4 ns after its select edge
+   * - hop
+     - trapezoidal, KLU
+     - 1e-3
+     - 8 ps
+     - 65 ns: four hops (2 to 1, 1 to 3, 3 to 2, 2 to 3), 11 ns apart
+   * - trim
+     - trapezoidal, KLU
+     - 1e-3
+     - 4 ps
+     - 35.1 ns: channel 1 from reset, then channel 3
+
+The first cut used gear integration with the sparse solver, reltol 1e-4 and
+a 2 ps maximum step. A spectrum run took 630 to 840 s and a hop run over 87 ns
+took 27 to 37 minutes. Gear integration held the step near 2 ps through the
+whole record. Trapezoidal integration takes steps of about 3 ps in the
+settled circuit, and KLU cut the time of one Newton iteration by a fifth.
+
+2 Convergence check
+===================
+
+Each figure at the chosen settings was compared with a run at half the
+maximum step, and with the first cut's settings as a second reference. The
+runs were made on the schematic at typical on 2026-12-20, from the
+spectrum and hop decks of this repository with only the step settings
+changed (ngspice run by hand on the decks that ``signoff sim`` wrote). The
+limits are 1 dB for image, spurs and ripple, 1 % for amplitude and 0.1 ns for
+settling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Chosen (trap, 1e-3, 4 ps)
+     - Half step (2 ps)
+     - First cut (gear, 1e-4, 2 ps)
+     - Largest difference
+   * - image_dbc
+     - -58.85
+     - -59.17
+     - -59.31
+     - 0.46 dB
+   * - spur_dbc
+     - -29.04
+     - -28.99
+     - -29.04
+     - 0.05 dB
+   * - ripple_dbc
+     - -36.50
+     - -36.47
+     - -36.50
+     - 0.03 dB
+   * - amplitude_mvppd
+     - 446.66
+     - 445.83
+     - 446.72
+     - 0.19 %
+   * - ch3_i_mvppd
+     - 447.33
+     - 449.21
+     - 447.40
+     - 0.42 %
+   * - balance_db
+     - 0.013
+     - 0.066
+     - 0.013
+     - 0.05 dB
+   * - hop settle_ns (8 ps against 4 ps and 2 ps)
+     - 3.6576
+     - 3.6577
+     - 3.6580 (trap, 2 ps)
+     - 0.0004 ns
+
+A 6 ps maximum step on the spectrum bench moved the image by 0.7 dB and the
+channel 3 amplitude by 0.6 % and took no less time, so 4 ps was kept. On the
+hop bench reltol 2e-3 stopped with 'timestep too small' in the outbuf cascode
+diode stack at 13 ns, so reltol stays at 1e-3.
+
+3 KLU
+=====
+
+The first cut tried KLU with gear integration and dropped it, because the
+spectrum runs with mismatch stopped with 'timestep too small' in an HBT of a
+diode stack at 100 uA. The same diode stack (XQcb2 of outbuf) is where
+reltol 2e-3 fails above, so the failure follows the tolerance on that node
+more than the solver. With reltol 1e-3 and trapezoidal integration the
+mismatch samples of the sign-off run complete with KLU (section 4).
+
+4 Run cost
+==========
+
+The analysis times below are those that ngspice printed on this machine,
+with seven to twelve runs sharing eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Bench
+     - First cut
+     - Now
+   * - spectrum, typical
+     - 782.6 s (gear, 1e-4, 2 ps)
+     - 262.2 s
+   * - hop, typical
+     - 27 to 37 minutes (87 ns, six hops)
+     - 533.6 s (65 ns, four hops)
