@@ -7,7 +7,7 @@ Orphase spectrum bench: power-up, reset, one coherent window per channel
 .include harness.spice
 .include schedule.spice
 
-.option method=trap reltol=1e-3 klu warn=1 maxwarns=100
+.option method=trap reltol=1e-3 klu warn=1 maxwarns=1000000
 .control
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(vcc) v(vlogic) i(vvcc) i(vlogic)
 tran 4p 46.2n 0 4p uic

@@ -281,11 +281,17 @@ def rising_crossings(time, value):
 
 
 def mean_frequency(time, value, start, duration):
+    """Frequency from a least-squares line through the rising crossings.
+
+    Spurs move single crossings by picoseconds, which the first and last
+    crossings alone would turn into a 0.15% error over one window.
+    """
     inside = (time >= start) & (time <= start + duration)
     crossings = rising_crossings(time[inside], value[inside])
     if len(crossings) < 3:
         return 0.0
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+    slope = np.polyfit(np.arange(len(crossings)), crossings, 1)[0]
+    return 1.0 / slope
 
 
 def channel_check(table, channel, start, duration=T_REP, out_i="lo_i", out_q="lo_q"):

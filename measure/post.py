@@ -37,7 +37,9 @@ def spectrum(folder):
     marks = lomeas.read_marks(os.path.join(folder, "marks.txt"))
     figures = lomeas.spectrum_figures(table, windows(marks))
     figures.update(function(table, windows(marks)))
-    figures["soa_warnings"] = soa_warnings(folder)
+    powerup, operating = soa_warnings(folder, min(start for _, start in windows(marks)))
+    figures["soa_powerup_warnings"] = powerup
+    figures["soa_warnings"] = operating
     return figures
 
 
@@ -181,10 +183,11 @@ def core(folder):
     return figures
 
 
-def soa_warnings(folder):
-    """Safe-operating-area warnings in the run's log.
+def soa_warnings(folder, operating_from):
+    """Safe-operating-area warnings in the run's log, before and after a time.
 
-    ngspice prints them only under .option warn=1, so a deck without it
+    ngspice prints them only under .option warn=1, and stops after maxwarns
+    of them, so a deck without the option, or a log that reached the cap,
     cannot give the figure.
     """
     try:
@@ -194,9 +197,28 @@ def soa_warnings(folder):
             log = handle.read()
     except OSError as error:
         raise lomeas.MeasureError(f"{error.filename}: {error.strerror}") from error
-    if not re.search(r"^\s*\.options?\b.*\bwarn\s*=\s*1\b", deck, re.IGNORECASE | re.MULTILINE):
+    options = re.findall(r"^\s*\.options?\b(.*)$", deck, re.IGNORECASE | re.MULTILINE)
+    if not any(re.search(r"\bwarn\s*=\s*1\b", line) for line in options):
         raise lomeas.MeasureError("the deck does not set .option warn=1")
-    return sum(1 for line in log.splitlines() if "has exceeded" in line)
+    caps = [int(m.group(1)) for line in options for m in [re.search(r"\bmaxwarns\s*=\s*(\d+)", line)] if m]
+    cap = caps[-1] if caps else None
+
+    before = after = 0
+    for line in log.splitlines():
+        if "has exceeded" not in line:
+            continue
+        found = re.search(r"\bTime:\s*(\S+)", line)
+        try:
+            moment = float(found.group(1))
+        except (AttributeError, ValueError) as error:
+            raise lomeas.MeasureError(f"unreadable warning: {line.strip()}") from error
+        if moment < operating_from:
+            before += 1
+        else:
+            after += 1
+    if cap is not None and before + after >= cap:
+        raise lomeas.MeasureError(f"the log holds {before + after} warnings, the maxwarns cap")
+    return before, after
 
 
 def cpu_seconds(folder):

@@ -390,6 +390,20 @@ def test_post_core_image_in_both_orders(tmp_path):
         assert figures["ch1_image_dbc"] == pytest.approx(first, abs=0.05)
 
 
+def test_channel_frequency_with_a_spur():
+    # channel 1 with the -26.6 dBc product at 12480 MHz that fast_cold shows
+    time = time_axis(2 * T_REP)
+    carrier = CARRIER["ch1"]
+    spur = 3 * F2 + F16
+    # at this spur phase the first and last crossings alone give 0.114%
+    value_i = tone(time, carrier, 0.24) + tone(time, spur, 0.24 * db(-26.6), 130.0)
+    value_q = tone(time, carrier, 0.24, -90.0) + tone(time, spur, 0.24 * db(-26.6), 40.0)
+    table = {"time": time, "lo_i": value_i, "lo_q": value_q}
+    check = lomeas.channel_check(table, "ch1", 0.5 * T_REP)
+    assert check["freq_error_i"] < 4e-4
+    assert check["ok"]
+
+
 def test_post_spectrum_counts_channels(tmp_path):
     table, windows = spectrum_table({"ch2": plain("ch2", 0.1), "ch1": plain("ch1", 0.1),
                                      "ch3": plain("ch3", 0.1, lag_deg=-90.0)})
@@ -471,9 +485,27 @@ def spectrum_run(folder):
 
 def test_soa_warnings_counted(tmp_path):
     spectrum_run(tmp_path)
-    assert run_post("spectrum", tmp_path)["soa_warnings"] == 0
-    (tmp_path / "run.log").write_text("Note: start\n" + 3 * SOA_LINE + "Total analysis time (seconds) = 1.5\n")
-    assert run_post("spectrum", tmp_path)["soa_warnings"] == 3
+    figures = run_post("spectrum", tmp_path)
+    assert figures["soa_warnings"] == 0
+    assert figures["soa_powerup_warnings"] == 0
+    late = SOA_LINE.replace("8.028e-10", "3.0e-08")
+    (tmp_path / "run.log").write_text("Note: start\n" + 2 * SOA_LINE + 3 * late + "Total analysis time (seconds) = 1.5\n")
+    figures = run_post("spectrum", tmp_path)
+    assert figures["soa_warnings"] == 3
+    assert figures["soa_powerup_warnings"] == 2
+
+
+def test_soa_warnings_at_the_cap_fail(tmp_path):
+    spectrum_run(tmp_path)
+    (tmp_path / "run.sp").write_text("bench\n.option method=trap warn=1 maxwarns=4\n.end\n")
+    (tmp_path / "run.log").write_text(4 * SOA_LINE)
+    assert post_fails("spectrum", tmp_path)
+
+
+def test_soa_warning_without_time_fails(tmp_path):
+    spectrum_run(tmp_path)
+    (tmp_path / "run.log").write_text(SOA_LINE.replace("Time: 8.028e-10 ", ""))
+    assert post_fails("spectrum", tmp_path)
 
 
 def post_fails(bench, folder):
