@@ -5,7 +5,6 @@
 .include ../circuit/trim_table.spice
 .include rx_quad.spice
 
-.param t_clock  = {1/7987.2e6}
 .param t_ripple = {1/249.6e6}
 
 * supplies: ramp, then 20 mVpp square ripple on vcc
@@ -17,9 +16,11 @@ Vlogic   vlogic   0      pwl(0 0 2n {vlogic})
 Iref     vcc_ramp ibias  100u
 Rref     vcc_ramp ibias  1meg
 
-* clock from two 50 ohm sources, 25 ps edges
-Vclk_p   clk_src_p 0 pulse(-0.3 0.3 0 25p 25p {t_clock/2-25p} {t_clock})
-Vclk_n   clk_src_n 0 pulse(0.3 -0.3 0 25p 25p {t_clock/2-25p} {t_clock})
+* sine clock from two 50 ohm sources, 0.6 Vppd differential
+* A pulse source would put four breakpoints in every clock period, which cost
+* a quarter of the time steps.
+Vclk_p   clk_src_p 0 sin(0 0.3 7987.2e6 0 0 0)
+Vclk_n   clk_src_n 0 sin(0 -0.3 7987.2e6 0 0 0)
 Rclk_p   clk_src_p clk_p 50
 Rclk_n   clk_src_n clk_n 50
 

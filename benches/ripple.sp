@@ -20,7 +20,6 @@ Orphase ripple attribution bench: ripple on one block's supply, channel 1
 .include ../circuit/trim_table.spice
 .include rx_quad.spice
 
-.param t_clock  = {1/7987.2e6}
 .param t_ripple = {1/249.6e6}
 
 * ============================================================================
@@ -41,8 +40,8 @@ Rref     vcc_ramp ibias 1meg
 * ============================================================================
 * clock, pins and loads
 * ============================================================================
-Vclk_p   clk_src_p 0 pulse(-0.3 0.3 0 25p 25p {t_clock/2-25p} {t_clock})
-Vclk_n   clk_src_n 0 pulse(0.3 -0.3 0 25p 25p {t_clock/2-25p} {t_clock})
+Vclk_p   clk_src_p 0 sin(0 0.3 7987.2e6 0 0 0)
+Vclk_n   clk_src_n 0 sin(0 -0.3 7987.2e6 0 0 0)
 Rclk_p   clk_src_p clk_p 50
 Rclk_n   clk_src_n clk_n 50
 
