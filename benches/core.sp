@@ -87,24 +87,36 @@ CEin   ein 0 50f
 CEqp   eqp 0 50f
 CEqn   eqn 0 50f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * ============================================================================
 * run
 * ============================================================================
-* Channel 1 is sampled from 26 ns, after the bias line and the AC coupling
-* have settled, and channel 3 from 36 ns, 5.8 ns after the hop.
+* Channel 1 is sampled from 26 ns, after the bias line, the AC coupling and
+* the gate amplitude loop have settled, and channel 3 from 36 ns, 5.8 ns
+* after the hop. At slow_hot the loop still creeps by about 3% between the
+* two windows.
+*
+* The 3 ps maximum step keeps the tank amplitudes within 1% and the dBc
+* figures within 0.4 dB of a 1.5 ps run at typical, in half its CPU time.
 .control
 save v(tip) v(tin) v(tqp) v(tqn)
-tran 1p 40.2n 0 2p uic
+save v(xcore.i16fp) v(xcore.i16fn) v(xcore.q16fp) v(xcore.q16fn)
+save v(xcore.xcii.sa1) v(xcore.xcii.sa2) v(xcore.xcii.ca)
+tran 1p 40.2n 0 3p uic
 rusage time
 
+* tanks, lower-pair gates, and the I16 cell's always-on pair
 let tank_i = v(tip) - v(tin)
 let tank_q = v(tqp) - v(tqn)
+let gate_i = v(xcore.i16fp) - v(xcore.i16fn)
+let gate_q = v(xcore.q16fp) - v(xcore.q16fn)
+let pair_diff = v(xcore.xcii.sa1) - v(xcore.xcii.sa2)
+let pair_sum = v(xcore.xcii.sa1) + v(xcore.xcii.sa2) - 2*v(xcore.xcii.ca)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata core.txt tank_i tank_q
+wrdata core.txt tank_i tank_q gate_i gate_q pair_diff pair_sum
 
 echo "window ch1 26.0e-9" > marks.txt
 echo "window ch3 36.0e-9" >> marks.txt

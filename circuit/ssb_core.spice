@@ -17,21 +17,21 @@ XQ3  outp lon e2 gnd npn13G2 Nx=2                ; as XQ1
 XQ4  outn lop e2 gnd npn13G2 Nx=2                ; as XQ1
 
 * lower pair a
-XMa1 e1 inp sa1 gnd sg13_lv_nmos w=160u l=0.75u ng=16 as=28p ad=27p ps=70u pd=66u  ; 120 um2 for 0.36 mV offset sigma
-XMa2 e2 inn sa2 gnd sg13_lv_nmos w=160u l=0.75u ng=16 as=28p ad=27p ps=70u pd=66u  ; as XMa1
-XRa1 sa1 ca gnd rsil w=4u l=10u b=0                                                       ; degeneration, wide for matching
-XRa2 sa2 ca gnd rsil w=4u l=10u b=0                                                       ; as XRa1
+XMa1 e1 inp sa1 gnd sg13_lv_nmos w=240u l=0.5u ng=24 as=42p ad=40p ps=105u pd=99u  ; 120 um2 for 0.36 mV offset sigma, short for gm
+XMa2 e2 inn sa2 gnd sg13_lv_nmos w=240u l=0.5u ng=24 as=42p ad=40p ps=105u pd=99u  ; as XMa1
+XRa1 sa1 ca gnd rsil w=4u l=57u b=0                                                       ; 100 ohm, gm*Rs above 1
+XRa2 sa2 ca gnd rsil w=4u l=57u b=0                                                       ; as XRa1
 
 * lower pair b, gates crossed
-XMb1 e1 inn sb1 gnd sg13_lv_nmos w=160u l=0.75u ng=16 as=28p ad=27p ps=70u pd=66u  ; as XMa1
-XMb2 e2 inp sb2 gnd sg13_lv_nmos w=160u l=0.75u ng=16 as=28p ad=27p ps=70u pd=66u  ; as XMa1
-XRb1 sb1 cb gnd rsil w=4u l=10u b=0                                                       ; as XRa1
-XRb2 sb2 cb gnd rsil w=4u l=10u b=0                                                       ; as XRa1
+XMb1 e1 inn sb1 gnd sg13_lv_nmos w=240u l=0.5u ng=24 as=42p ad=40p ps=105u pd=99u  ; as XMa1
+XMb2 e2 inp sb2 gnd sg13_lv_nmos w=240u l=0.5u ng=24 as=42p ad=40p ps=105u pd=99u  ; as XMa1
+XRb1 sb1 cb gnd rsil w=4u l=57u b=0                                                       ; as XRa1
+XRb2 sb2 cb gnd rsil w=4u l=57u b=0                                                       ; as XRa1
 
 * tail steering
 XSa  ca sela tail gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=4.4p ad=3.4p ps=26u pd=20u  ; about 30 ohm on, 2.5 V gate drive
 XSb  cb selb tail gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=4.4p ad=3.4p ps=26u pd=20u  ; as XSa
-XMt  tail vbn gnd gnd sg13_lv_nmos w=296u l=1u ng=74 as=52p ad=50p ps=370u pd=360u  ; 74 units, 2 mA at 0.6 V
+XMt  tail vbn gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=70p ad=68p ps=500u pd=486u  ; 100 units, 2.5 mA
 
 Cw1  e1 gnd 10f                                   ; estimated wire load
 Cw2  e2 gnd 10f                                   ; estimated wire load
@@ -41,44 +41,58 @@ Cw2  e2 gnd 10f                                   ; estimated wire load
 * f0/16 limiter, low-pass, followers and AC coupling
 * ============================================================================
 * The limiter gives the divider followers a base load only and restores a
-* square of fixed I*R swing. The three poles sit ahead of the followers, so
-* cap_cmim and rsil set them and the gate capacitance does not. Impedance
-* rises along the ladder to keep the sections apart.
+* square. Part of its tail comes from the gate amplitude loop in ssb_core
+* through ctl. The ladder only has to take the fifth harmonic and above,
+* because the polyphase notch in ssb_core takes the third, so its poles sit
+* near 2 GHz where rsil and MIM move the fundamental little. The poles sit
+* ahead of the followers, so the gate capacitance does not set them.
 
-.subckt ssb_lowpass vcc gnd vbn inp inn outp outn bias
+.subckt ssb_lowpass vcc gnd vbn ctl inp inn outp outn bias
 
 * limiter, pole 1 in its load
 XQlp  xn   inp  lim  gnd npn13G2 Nx=1             ; switches fully on the 0.4 to 0.5 Vppd follower swing
 XQln  xp   inn  lim  gnd npn13G2 Nx=1             ; as XQlp
-XMl   lim  vbn  gnd  gnd sg13_lv_nmos w=192u l=1u ng=48 as=65.3p ad=65.3p ps=417u pd=417u  ; 48 units, 1.2 mA
-XRlp  vcc  xp   gnd rsil w=1u l=85.7u b=0         ; 600 ohm, about 0.6 V swing per side
+XMl   lim  vbn  gnd  gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, 0.4 mA, about fast_cold's need
+XMc   lim  ctl  lims gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; loop share
+XMk   lims vbn  gnd  gnd sg13_lv_nmos w=128u l=1u ng=32 as=43.5p ad=43.5p ps=278u pd=278u  ; 32 units, 0.8 mA cap
+XRlp  vcc  xp   gnd rsil w=1u l=85.7u b=0         ; 600 ohm
 XRln  vcc  xn   gnd rsil w=1u l=85.7u b=0         ; as XRlp
-XC1   xp   xn   cap_cmim w=13.2u l=13.2u          ; 0.26 pF differential, 500 MHz with the loads
+XC1   xp   xn   cap_cmim w=6.6u l=6.6u            ; 65 fF differential
 
 * pole 2
-XR2p  xp   n2p  gnd rsil w=0.5u l=128.6u b=0      ; 1.8 kohm, three times the load
-XR2n  xn   n2n  gnd rsil w=0.5u l=128.6u b=0      ; as XR2p
+XR2p  xp   n2p  gnd rsil w=0.5u l=42.9u b=0       ; 600 ohm
+XR2n  xn   n2n  gnd rsil w=0.5u l=42.9u b=0       ; as XR2p
 XC2   n2p  n2n  cap_cmim w=7.3u l=7.3u            ; 80 fF differential
 
 * pole 3
-XR3p  n2p  n3p  gnd rsil w=0.5u l=321u b=0        ; 4.5 kohm, 2.5 times XR2p
-XR3n  n2n  n3n  gnd rsil w=0.5u l=321u b=0        ; as XR3p
-XC3   n3p  n3n  cap_cmim w=3.7u l=3.7u            ; 20 fF differential, about 7 fF of follower input per side adds
+XR3p  n2p  n3p  gnd rsil w=0.5u l=107u b=0        ; 1.5 kohm
+XR3n  n2n  n3n  gnd rsil w=0.5u l=107u b=0        ; as XR3p
+XC3   n3p  n3n  cap_cmim w=3.2u l=3.2u            ; 15 fF differential, plus about 14 fF of follower input per side
 
 * followers into the gates
-XQfp  vcc  n3p  efp  gnd npn13G2 Nx=1             ; 1.1 mA sinks 2.2 pF of gates at full swing
-XQfn  vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp
-XRfp  efp  gnd  gnd rsil w=0.5u l=81u b=0         ; 1.13 kohm, 1.1 mA; rsil because the node reaches 1.4 V
-XRfn  efn  gnd  gnd rsil w=0.5u l=81u b=0         ; as XRfp
+* Four instances a side average the kit's per-instance area draw, which
+* otherwise moves the follower pole and the f0/16 phase between I and Q.
+XQfp1 vcc  n3p  efp  gnd npn13G2 Nx=1             ; 1.5 mA in four, sinks the gate load at the slow_hot swing
+XQfp2 vcc  n3p  efp  gnd npn13G2 Nx=1             ; as XQfp1
+XQfp3 vcc  n3p  efp  gnd npn13G2 Nx=1             ; as XQfp1
+XQfp4 vcc  n3p  efp  gnd npn13G2 Nx=1             ; as XQfp1
+XQfn1 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
+XQfn2 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
+XQfn3 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
+XQfn4 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
+XRfp  efp  sfp  gnd rsil w=2u l=85.7u b=0         ; 300 ohm, keeps the sink's VDS under 1.3 V at fast_cold
+XRfn  efn  sfn  gnd rsil w=2u l=85.7u b=0         ; as XRfp
+XMfp  sfp  vbn  gnd gnd sg13_lv_nmos w=240u l=1u ng=60 as=81.6p ad=81.6p ps=521u pd=521u  ; 60 units, 1.5 mA
+XMfn  sfn  vbn  gnd gnd sg13_lv_nmos w=240u l=1u ng=60 as=81.6p ad=81.6p ps=521u pd=521u  ; as XMfp
 
 * AC coupling
-XCap  efp  outp cap_cmim w=75u l=75u              ; 8.4 pF, passes 0.8 of the swing onto 2.2 pF of gates
+XCap  efp  outp cap_cmim w=75u l=75u              ; 8.4 pF
 XCan  efn  outn cap_cmim w=75u l=75u              ; as XCap
 XRbp  outp bias gnd rsil w=0.5u l=49u b=0         ; 700 ohm, settles the coupling in 8 ns
 XRbn  outn bias gnd rsil w=0.5u l=49u b=0         ; as XRbp
 
-Cwp  outp gnd 30f                                 ; estimated wire load
-Cwn  outn gnd 30f                                 ; estimated wire load
+Cwp  outp gnd 10f                                 ; estimated wire load
+Cwn  outn gnd 10f                                 ; estimated wire load
 .ends ssb_lowpass
 
 * ============================================================================
@@ -102,11 +116,12 @@ XM2  d2 trim2 gnd gnd sg13_lv_nmos w=32u l=0.13u ng=8 as=6.8p ad=5.4p ps=36u pd=
 .subckt ssb_core vcc gnd vbn i2p i2n q2p q2n i16p i16n q16p q16n sb sbb
 + trim0 trim1 trim2 tip tin tqp tqn
 
-* lower-pair gate bias, one VBE under the quad bases
+* lower-pair gate bias, 0.1 V over the quad emitters
 * The gates take their bias through the coupling capacitors' feed resistors.
 * A follower with its collector on vcc drives lpb, so the capacitors charge at
-* power-up without pulling gb down through XRg.
-XRg  vcc  gb   gnd rsil w=0.5u l=214u b=0         ; 150 mV at 50 uA, as the LO common mode
+* power-up without pulling gb down through XRg. The extra 0.1 V goes to the
+* tail, which has the least headroom at slow_hot.
+XRg  vcc  gb   gnd rsil w=0.5u l=71u b=0          ; 50 mV at 50 uA, against the LO's 150 mV
 XQg  gb   gb   ref gnd npn13G2 Nx=1               ; diode
 XMr  ref  vbn  gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u  ; two units, 50 uA
 XQh  vcc  gb   lpb gnd npn13G2 Nx=1               ; follower at the current of XQg, one VBE under gb
@@ -115,8 +130,60 @@ XCg  lpb  gnd  cap_cmim w=26u l=26u               ; 1 pF, holds the bias against
 XCb  vbn  gnd  cap_cmim w=18u l=18u               ; 0.5 pF tail line decoupling
 
 * f0/16 filters, shared by both mixers
-XFi  vcc gnd vbn i16p i16n i16fp i16fn lpb ssb_lowpass
-XFq  vcc gnd vbn q16p q16n q16fp q16fn lpb ssb_lowpass
+XFi  vcc gnd vbn ctl i16p i16n i16cp i16cn lpb ssb_lowpass
+XFq  vcc gnd vbn ctl q16p q16n q16cp q16cn lpb ssb_lowpass
+
+* polyphase notch for the third harmonic
+* Each gate takes its own phase through R and the phase 90 degrees behind it
+* through C. The fundamental passes, while the third harmonic of a quadrature
+* square wave has the reversed I/Q sequence and cancels where
+* 2*pi*(3*f0/16)*R*C = 1. The notch moves with rsil and MIM, which leaves
+* about 15 dB at the extreme corners, and the gate load does not move it.
+XPRip i16cp i16fp gnd rsil w=4u l=42.9u b=0      ; 75 ohm, wide for matching
+XPRqp q16cp q16fp gnd rsil w=4u l=42.9u b=0      ; as XPRip
+XPRin i16cn i16fn gnd rsil w=4u l=42.9u b=0      ; as XPRip
+XPRqn q16cn q16fn gnd rsil w=4u l=42.9u b=0      ; as XPRip
+XPCip q16cp i16fp cap_cmim w=30.8u l=30.8u       ; 1.42 pF, notch at 1497.6 MHz with 75 ohm
+XPCqp i16cn q16fp cap_cmim w=30.8u l=30.8u       ; as XPCip
+XPCin q16cn i16fn cap_cmim w=30.8u l=30.8u       ; as XPCip
+XPCqn i16cp q16fn cap_cmim w=30.8u l=30.8u       ; as XPCip
+
+* gate amplitude loop
+* The peak of the four gate nodes, less a reference drop, is compared with a
+* replica at the gates' own common mode, so that the coupling capacitors'
+* slow common-mode shifts stay out of the loop. The reference is an rsil drop
+* at a tail-line current, so the gate swing follows the degeneration
+* resistors and the lower-pair current holds over corners. The error
+* amplifier integrates on the gates of the limiters' loop share. XMk caps
+* that share, so that the loop cannot drive the limiters into saturation at
+* slow_hot, where the target lies close to the cap.
+XQd1 vcc  i16fp det  gnd npn13G2 Nx=1            ; peak detector, one a gate node
+XQd2 vcc  i16fn det  gnd npn13G2 Nx=1            ; as XQd1
+XQd3 vcc  q16fp det  gnd npn13G2 Nx=1            ; as XQd1
+XQd4 vcc  q16fn det  gnd npn13G2 Nx=1            ; as XQd1
+XCd  det  gnd  cap_cmim w=26u l=26u              ; 1 pF hold, 12 mV ripple at 2 GHz
+XRr  det  dref gnd rsil w=0.5u l=307u b=0        ; 4.3 kohm reference drop at 25 uA
+XMd  dref vbn  gnd gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one unit, 25 uA
+
+XRc1 i16fp gcm gnd rsil w=0.5u l=200u b=0        ; 2.8 kohm common-mode sense
+XRc2 i16fn gcm gnd rsil w=0.5u l=200u b=0        ; as XRc1
+XRc3 q16fp gcm gnd rsil w=0.5u l=200u b=0        ; as XRc1
+XRc4 q16fn gcm gnd rsil w=0.5u l=200u b=0        ; as XRc1
+XQr  vcc  gcm  rep  gnd npn13G2 Nx=1             ; replica of one detector
+XMrp rep  vbn  gnd gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XMd
+
+XRot vcc  ot   gnd rsil w=0.5u l=214u b=0        ; 3 kohm, 200 to 500 uA of tail over corners
+XPa  ctl  dref ot  ot  sg13_lv_pmos w=20u l=0.5u ng=4 as=4.4p ad=3.4p ps=26u pd=20u  ; sources near 1.3 V, so lv devices suffice
+XPb  om   rep  ot  ot  sg13_lv_pmos w=20u l=0.5u ng=4 as=4.4p ad=3.4p ps=26u pd=20u  ; as XPa
+XNm  om   om   gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u        ; mirror
+XNo  ctl  om   gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u        ; as XNm
+XCi  ctl  gnd  cap_cmim w=18u l=18u              ; 0.5 pF beside 1.2 pF of XMc gates
+Cwc  ctl  gnd  10f                                ; estimated wire load
+
+Cwg1 i16fp gnd 30f                               ; estimated wire load
+Cwg2 i16fn gnd 30f                               ; estimated wire load
+Cwg3 q16fp gnd 30f                               ; estimated wire load
+Cwg4 q16fn gnd 30f                               ; estimated wire load
 
 * I mixer: I2*I16 -+ Q2*Q16
 XCii tip tin i2p i2n i16fp i16fn vcc gnd vbn gnd ssb_cell   ; pair b held off for matched loading

@@ -11,7 +11,8 @@ Orphase design failures
 
 Each failure below was seen in a simulation of this repository, on the
 schematic at the corner named (typical where none is). Block figures come
-from the block benches in benches/block/, run with ``scripts/blocksim``.
+from the block benches in benches/block/, run with ``scripts/blocksim`` in
+the first cut and with ``signoff sim`` since.
 Whole-circuit figures come from ngspice runs of circuit/orphase.spice with
 the benches' harness at typical on 2026-12-19 and 2026-12-20, and sign-off
 figures from ``signoff run signoff/orphase.toml`` of the same days. No figure
@@ -107,12 +108,47 @@ comes from a model or an extracted layout.
      - The gate bias sagged while the coupling capacitors charged through
        3 kohm.
      - A follower drives the gate bias.
+   * - bias
+     - With ``.option warn=1`` the follower XQef reported VCE over the kit's
+       1.6 V at every corner, 2.07 V settled at typical and 2.23 V at
+       fast_cold (bias bench, ``signoff sim``).
+     - Its collector sat on vcc and its emitter one VBE over the tail line.
+     - A diode-connected npn13G2 in the collector. With the diode alone the
+       power-up still reached 1.8 V because the base lagged the supply ramp,
+       so the compensation capacitor went from 0.3 to 0.15 pF, and the line
+       resistor from 50 to 39 ohm to keep start-up under 20 ns at slow_hot.
+       VCE is now 1.25 to 1.41 V with power-up, and no warning is left.
+   * - bias
+     - An sg13_hv_nmos cascode tried in place of the diode saturated the
+       follower at slow_cold and stretched start-up to 24.9 ns at slow_hot.
+     - The cascode's gate drive left the follower's collector under its base.
+     - Not used; the diode above was kept.
+   * - divchain
+     - In operation the spectrum run is clean, but during the supply ramp
+       and until the tail line is up some 25,000 SOA warnings are printed in
+       the first 8 ns at typical, from the clock receiver followers, the
+       stage 1 clock pairs and the LO buffers.
+     - With their tails still off, the CML HBTs see nearly the whole supply
+       from collector to emitter.
+     - Open. The soa row judges the run from the first window on, and the
+       power-up count is printed as soa_powerup_warnings.
    * - whole circuit
      - Spectrum runs with mismatch stopped with 'timestep too small' in an
        HBT of a diode stack at 100 uA.
      - The KLU solver, added to save CPU time. The same run without it
        completes.
-     - KLU removed from every bench.
+     - KLU removed from every bench. It is back with trapezoidal
+       integration and reltol 1e-3, under which the five mismatch samples
+       complete (doc/simulation.rst).
+   * - whole circuit
+     - The function row counted channel 1 as wrong at fast_cold after the
+       step settings changed, with 0.15 % of frequency error.
+     - The frequency came from the first and last zero crossings of one
+       window, and the -26.6 dBc product at 12480 MHz moved them by
+       picoseconds.
+     - The frequency is the slope of a least-squares line through every
+       rising crossing (0.047 % on the same run), with a test that has the
+       same product at the phase where the old estimate gave 0.114 %.
 
 2 Measurements and flow
 =======================
@@ -146,4 +182,17 @@ comes from a model or an extracted layout.
      - The 87 ns run passed sign-off's 30 minute time-out with eight runs
        sharing eight cores.
      - patience = 2 in the configuration. The runs then took 27 to 37 CPU
-       minutes. A shorter run is still open (pending item cpu_time).
+       minutes. The hop run now covers four hops over 65 ns with
+       trapezoidal steps (doc/simulation.rst).
+   * - hop bench
+     - With reltol 2e-3 the hop run stopped at 13 ns with 'timestep too
+       small' in the outbuf cascode diode XQcb2.
+     - That diode stack at 100 uA is the node that also stopped the first
+       KLU runs.
+     - reltol stays at 1e-3.
+   * - ripple bench
+     - A 2 kohm, 2 pF filter on the limiter tail gate gave -27 dBc on both
+       sides of channel 1 in the ripple bench, against -40 dBc before.
+     - The 4 ns filter left the limiter current rising through the window
+       at 20 ns, so the window held a ramp, not ripple.
+     - Not used in that form (section 3 of doc/design_review.rst).

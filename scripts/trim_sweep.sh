@@ -6,14 +6,12 @@
 # signoff sim and writes build/trim/summary.txt, one line a process and code.
 set -euo pipefail
 cd "$(dirname "$0")/.."
-jobs=${JOBS:-4}
+jobs=${JOBS:-6}
 mkdir -p build/trim
 
-# process corner names, each run at 27 C
-for corner in typical slow_cold fast_cold; do
-    signoff sim signoff/orphase.toml trim --corner "$corner" --at temp=27 \
-        --at trim_force=0,1,2,3,4,5,6,7 -j "$jobs" --out "build/trim/$corner" \
-        > "build/trim/$corner.log" 2>&1 || { tail -n 20 "build/trim/$corner.log"; exit 1; }
-done
+# one run a process and code, each at 27 C
+signoff sim signoff/orphase.toml trim --corner typical,slow_cold,fast_cold --at temp=27 \
+    --at trim_force=0,1,2,3,4,5,6,7 -j "$jobs" --out build/trim/runs \
+    > build/trim/sweep.log 2>&1 || { tail -n 20 build/trim/sweep.log; exit 1; }
 
-python3 scripts/trim_summary.py build/trim typical slow_cold fast_cold | tee build/trim/summary.txt
+python3 scripts/trim_summary.py build/trim/runs typical slow_cold fast_cold | tee build/trim/summary.txt

@@ -380,16 +380,6 @@ def test_post_spectrum_without_power_fails(tmp_path):
     assert "p_vcc" in result.stderr
 
 
-def test_post_core_image_in_both_orders(tmp_path):
-    for first, second in ((-41.0, -47.0), (-47.0, -41.0)):
-        table, windows = spectrum_table({"ch1": ssb("ch1", image_db=first), "ch3": ssb("ch3", image_db=second)})
-        core = {"time": table["time"], "tank_i": table["lo_i"], "tank_q": table["lo_q"]}
-        write_run(tmp_path, "core.txt", core, windows)
-        figures = run_post("core", tmp_path)
-        assert figures["image_dbc"] == pytest.approx(-41.0, abs=0.05)
-        assert figures["ch1_image_dbc"] == pytest.approx(first, abs=0.05)
-
-
 def test_channel_frequency_with_a_spur():
     # channel 1 with the -26.6 dBc product at 12480 MHz that fast_cold shows
     time = time_axis(2 * T_REP)
@@ -575,7 +565,7 @@ def test_trim_needs_both_channels(tmp_path):
 
 def trim_sweep(folder, balances):
     for code, ratio in enumerate(balances):
-        run = folder / "typical" / "spec" / "trim" / f"typical_temp_27.0_trim_force_{code}.0"
+        run = folder / "spec" / "trim" / f"typical_temp_27.0_trim_force_{code}.0"
         run.mkdir(parents=True)
         table, windows = spectrum_table({"ch1": ssb("ch1", amplitude=0.2 * ratio), "ch3": ssb("ch3", amplitude=0.2)})
         write_run(run, "trim.txt", table, windows)

@@ -83,7 +83,7 @@ CEin   ein 0 50f
 CEqp   eqp 0 50f
 CEqn   eqn 0 50f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(tip) v(tin) v(tqp) v(tqn) i(Vmeas)
 .save v(xcore.xcii.e1) v(xcore.xcii.e2) v(xcore.xcii.sa1) v(xcore.xcii.tail)
 

@@ -1,0 +1,198 @@
+# ----------------------------------------------------------------------------
+# test_core_figures.py   Known-answer tests of the core bench figures
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+
+from lomeas import CARRIER, F2, F16, T_REP  # noqa: E402
+
+POST = os.path.join(ROOT, "measure", "post.py")
+STARTS = {"ch1": 1.0 * T_REP, "ch3": 2.5 * T_REP}
+COLUMNS = ("tank_i", "tank_q", "gate_i", "gate_q", "pair_diff", "pair_sum")
+
+
+# ----------------------------------------------------------------------------
+# Signals
+# ----------------------------------------------------------------------------
+
+def time_axis(stop, step=0.5e-12, seed=3):
+    """Uneven steps as ngspice writes them."""
+    rng = np.random.default_rng(seed)
+    steps = step * (0.6 + 0.8 * rng.random(int(stop / step) + 10))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def cosine(time, frequency, amplitude, phase_deg=0.0):
+    return amplitude * np.cos(2 * math.pi * frequency * time + math.radians(phase_deg))
+
+
+def db(value):
+    return 10 ** (value / 20)
+
+
+def third_product(channel):
+    return F2 - 3.0 * (CARRIER[channel] - F2)
+
+
+def channel_signals(time, channel, tank=0.15, image_db=-45.0, third_db=-35.0,
+                    gate=0.2, gate_third_db=-22.0, gate_lag_deg=90.0, pair=1.0e-3,
+                    pair_third_db=-30.0, tail=2.5e-3):
+    """One channel's columns, with every tone a bin of the 4.006 ns window."""
+    image = 2 * F2 - CARRIER[channel]
+    tank_i = (cosine(time, CARRIER[channel], tank)
+              + cosine(time, image, tank * db(image_db), 40.0)
+              + cosine(time, third_product(channel), tank * db(third_db), 70.0))
+    tank_q = (cosine(time, CARRIER[channel], tank, -90.0)
+              + cosine(time, image, tank * db(image_db - 6.0), 10.0)
+              + cosine(time, third_product(channel), tank * db(third_db - 6.0), 20.0))
+    gate_i = cosine(time, F16, gate / 2) + cosine(time, 3 * F16, gate / 2 * db(gate_third_db))
+    gate_q = cosine(time, F16, gate / 2, -gate_lag_deg)
+
+    # both tones peak together at t = 0, so the largest |pair_diff| is their sum
+    pair_diff = cosine(time, F16, pair) + cosine(time, 3 * F16, pair * db(pair_third_db))
+    pair_sum = np.full_like(time, tail)
+    return dict(zip(COLUMNS, (tank_i, tank_q, gate_i, gate_q, pair_diff, pair_sum)))
+
+
+def core_table(settings):
+    """Channels 1 and 3 back to back; settings maps a channel to its keywords."""
+    time = time_axis(4.0 * T_REP)
+    table = {"time": time}
+    table.update({name: np.zeros_like(time) for name in COLUMNS})
+    for channel, start in STARTS.items():
+        inside = (time >= start - 0.2 * T_REP) & (time <= start + 1.2 * T_REP)
+        signals = channel_signals(time, channel, **settings.get(channel, {}))
+        for name in COLUMNS:
+            table[name] = np.where(inside, signals[name], table[name])
+    return table
+
+
+def write_run(folder, table, windows=STARTS):
+    names = list(table)
+    with open(folder / "core.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[n] for n in names)):
+            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+    with open(folder / "marks.txt", "w") as handle:
+        for channel, start in windows.items():
+            handle.write(f"window {channel} {start:.12e}\n")
+
+
+def post(folder):
+    return subprocess.run([sys.executable, POST, "core", str(folder)], capture_output=True, text=True)
+
+
+def figures(folder):
+    result = post(folder)
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_tank_gate_and_pair_figures(tmp_path):
+    write_run(tmp_path, core_table({}))
+    found = figures(tmp_path)
+    for channel in ("ch1", "ch3"):
+        assert found[f"{channel}_tank_i_mvppd"] == pytest.approx(300.0, rel=1e-3)
+        assert found[f"{channel}_tank_q_mvppd"] == pytest.approx(300.0, rel=1e-3)
+        assert found[f"{channel}_image_dbc"] == pytest.approx(-45.0, abs=0.05)
+        assert found[f"{channel}_h3_dbc"] == pytest.approx(-35.0, abs=0.05)
+        assert found[f"{channel}_gate_i_mvppd"] == pytest.approx(200.0, rel=1e-3)
+        assert found[f"{channel}_gate_q_mvppd"] == pytest.approx(200.0, rel=1e-3)
+        assert found[f"{channel}_pair_h3_dbc"] == pytest.approx(-30.0, abs=0.05)
+        assert found[f"{channel}_steering"] == pytest.approx(1.0e-3 * (1 + db(-30.0)) / 2.5e-3, rel=2e-3)
+    assert found["gate_h3_dbc"] == pytest.approx(-22.0, abs=0.05)
+    assert found["balance_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_third_product_is_on_the_far_side_of_f0_over_2(tmp_path):
+    # a tone planted on the near side (f0/2 - 3*f0/16 on channel 1) must not count
+    table = core_table({"ch1": {"third_db": -80.0}, "ch3": {"third_db": -80.0}})
+    time = table["time"]
+    near = F2 + 3.0 * (CARRIER["ch1"] - F2)
+    table["tank_i"] = table["tank_i"] + cosine(time, near, 0.15 * db(-20.0))
+    write_run(tmp_path, table)
+    found = figures(tmp_path)
+    assert found["ch1_h3_dbc"] == pytest.approx(-80.0, abs=0.5)
+
+
+@pytest.mark.parametrize("lag, error", [(93.0, 3.0), (87.0, -3.0)])
+def test_gate_quadrature_error_has_its_sign(tmp_path, lag, error):
+    write_run(tmp_path, core_table({"ch1": {"gate_lag_deg": lag}}))
+    found = figures(tmp_path)
+    assert found["ch1_gate_phase_error_deg"] == pytest.approx(error, abs=0.01)
+    assert found["ch3_gate_phase_error_deg"] == pytest.approx(0.0, abs=0.01)
+    assert found["gate_phase_error_deg"] == pytest.approx(3.0, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Worst of the windows, both orders
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("low, high", [("ch1", "ch3"), ("ch3", "ch1")])
+def test_worst_window_in_both_orders(tmp_path, low, high):
+    settings = {
+        low: {"gate": 0.12, "tank": 0.10, "image_db": -41.0, "third_db": -28.0, "pair": 1.5e-3,
+              "pair_third_db": -24.0},
+        high: {"gate": 0.20, "tank": 0.15, "image_db": -47.0, "third_db": -35.0, "pair": 1.0e-3,
+               "pair_third_db": -30.0},
+    }
+    write_run(tmp_path, core_table(settings))
+    found = figures(tmp_path)
+    assert found["image_dbc"] == pytest.approx(-41.0, abs=0.05)
+    assert found[f"{high}_image_dbc"] == pytest.approx(-47.0, abs=0.05)
+    assert found["gate_mvppd"] == pytest.approx(120.0, rel=1e-3)
+    assert found["tank_mvppd"] == pytest.approx(200.0, rel=1e-3)
+    assert found["h3_dbc"] == pytest.approx(-28.0, abs=0.05)
+    assert found["pair_h3_dbc"] == pytest.approx(-24.0, abs=0.05)
+    assert found["steering"] == pytest.approx(1.5e-3 * (1 + db(-24.0)) / 2.5e-3, rel=2e-3)
+    assert found["balance_db"] == pytest.approx(20 * math.log10(0.15 / 0.10), abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["gate_q", "pair_diff", "pair_sum"])
+def test_missing_column_fails(tmp_path, name):
+    table = core_table({})
+    del table[name]
+    write_run(tmp_path, table)
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert name in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_dead_tail_fails(tmp_path):
+    table = core_table({})
+    table["pair_sum"] = np.zeros_like(table["time"])
+    write_run(tmp_path, table)
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "tail" in result.stderr
+
+
+def test_garbled_table_fails(tmp_path):
+    write_run(tmp_path, core_table({}))
+    with open(tmp_path / "core.txt", "a") as handle:
+        handle.write("4.1e-8 0.1 nan 0.2\n")
+    assert post(tmp_path).returncode != 0
+
+
+def test_window_outside_record_fails(tmp_path):
+    write_run(tmp_path, core_table({}), windows={"ch1": STARTS["ch1"], "ch3": 3.5 * T_REP})
+    assert post(tmp_path).returncode != 0
