@@ -28,7 +28,7 @@ Adrive   [chan1_d chan0_d] [chan1 chan0] drive_out
 .option method=trap reltol=1e-3 klu
 .control
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(chan1) v(chan0)
-tran 8p 65n 0 8p uic
+tran 4p 65n 0 4p uic
 rusage time
 
 let lo_i = v(lo_i_p) - v(lo_i_n)
