@@ -16,7 +16,7 @@ export TMPDIR := /tmp
 
 .PHONY: all rtl layout test check signoff sim trim-sweep ripple-attribution crossed-corners clean
 
-all: rtl
+all: rtl layout
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -38,7 +38,7 @@ build/rtl/chan_retimer.spice: build/rtl/chan_retimer.json scripts/json2spice.py
 
 layout: build/gds/ssb_core.gds
 
-build/gds/ssb_core.gds: layout/ssb_core.py circuit/ssb_core.spice
+build/gds/ssb_core.gds: layout/ssb_core.py layout/drawing.py circuit/ssb_core.spice
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/ssb_core.py -rd out=$@
 

@@ -67,6 +67,10 @@ Xcore    vcc_core 0 vbn i2p i2n q2p q2n i16p i16n q16p q16n sb sbb trim0 trim1 t
 +        tip tin tqp tqn ssb_core
 Xcoil_i  tip tin vcc_core coil
 Xcoil_q  tqp tqn vcc_core coil
+Cwtip   tip 0 20f                                   ; estimated wire load, tank to coil and mux
+Cwtin   tin 0 20f                                   ; estimated wire load, tank to coil and mux
+Cwtqp   tqp 0 20f                                   ; estimated wire load, tank to coil and mux
+Cwtqn   tqn 0 20f                                   ; estimated wire load, tank to coil and mux
 Xmux_i   vcc_mux 0 vbn i2p i2n tip tin dir dirb mip min lomux
 Xmux_q   vcc_mux 0 vbn q2p q2n tqp tqn dir dirb mqp mqn lomux
 Xbuf_i   vcc_buf 0 vbn mip min lo_i_p lo_i_n outbuf

@@ -23,6 +23,10 @@ Xcore    vcc gnd vbn i2p i2n q2p q2n i16p i16n q16p q16n sb sbb trim0 trim1 trim
 +        tip tin tqp tqn ssb_core
 Xcoil_i  tip tin vcc coil
 Xcoil_q  tqp tqn vcc coil
+Cwip     tip gnd 20f                                   ; estimated wire load, tank to coil and mux
+Cwin     tin gnd 20f                                   ; estimated wire load, tank to coil and mux
+Cwqp     tqp gnd 20f                                   ; estimated wire load, tank to coil and mux
+Cwqn     tqn gnd 20f                                   ; estimated wire load, tank to coil and mux
 
 * output paths
 Xmux_i   vcc gnd vbn i2p i2n tip tin dir dirb mip min lomux

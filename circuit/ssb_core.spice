@@ -33,8 +33,6 @@ XSa  ca sela tail gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=4.4p ad=3.4p ps=26u pd=
 XSb  cb selb tail gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=4.4p ad=3.4p ps=26u pd=20u  ; as XSa
 XMt  tail vbn gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=70p ad=68p ps=500u pd=486u  ; 100 units, 2.5 mA
 
-Cw1  e1 gnd 10f                                   ; estimated wire load
-Cw2  e2 gnd 10f                                   ; estimated wire load
 .ends ssb_cell
 
 * ============================================================================
@@ -91,8 +89,6 @@ XCan  efn  outn cap_cmim w=75u l=75u              ; as XCap
 XRbp  outp bias gnd rsil w=0.5u l=49u b=0         ; 700 ohm, settles the coupling in 8 ns
 XRbn  outn bias gnd rsil w=0.5u l=49u b=0         ; as XRbp
 
-Cwp  outp gnd 10f                                 ; estimated wire load
-Cwn  outn gnd 10f                                 ; estimated wire load
 .ends ssb_lowpass
 
 * ============================================================================
@@ -178,12 +174,7 @@ XPb  om   rep  ot  ot  sg13_lv_pmos w=20u l=0.5u ng=4 as=4.4p ad=3.4p ps=26u pd=
 XNm  om   om   gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u        ; mirror
 XNo  ctl  om   gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u        ; as XNm
 XCi  ctl  gnd  cap_cmim w=18u l=18u              ; 0.5 pF beside 1.2 pF of XMc gates
-Cwc  ctl  gnd  10f                                ; estimated wire load
 
-Cwg1 i16fp gnd 30f                               ; estimated wire load
-Cwg2 i16fn gnd 30f                               ; estimated wire load
-Cwg3 q16fp gnd 30f                               ; estimated wire load
-Cwg4 q16fn gnd 30f                               ; estimated wire load
 
 * I mixer: I2*I16 -+ Q2*Q16
 XCii tip tin i2p i2n i16fp i16fn vcc gnd vbn gnd ssb_cell   ; pair b held off for matched loading
@@ -214,8 +205,4 @@ XBin tin trim0 trim1 trim2 gnd ssb_trim
 XBqp tqp trim0 trim1 trim2 gnd ssb_trim
 XBqn tqn trim0 trim1 trim2 gnd ssb_trim
 
-Cwip tip  gnd 20f                                 ; estimated wire load
-Cwin tin  gnd 20f                                 ; estimated wire load
-Cwqp tqp  gnd 20f                                 ; estimated wire load
-Cwqn tqn  gnd 20f                                 ; estimated wire load
 .ends ssb_core

@@ -68,6 +68,10 @@ Xcore  vccm 0 vbn i2p i2n q2p q2n i16p i16n q16p q16n sb sbb trim0 trim1 trim2
 +      tip tin tqp tqn ssb_core
 Xli    tip tin vccm coil
 Xlq    tqp tqn vccm coil
+Cwtip   tip 0 20f                                   ; estimated wire load, tank to coil and mux
+Cwtin   tin 0 20f                                   ; estimated wire load, tank to coil and mux
+Cwtqp   tqp 0 20f                                   ; estimated wire load, tank to coil and mux
+Cwtqn   tqn 0 20f                                   ; estimated wire load, tank to coil and mux
 
 * one EF base per tank node, 1 mA into the multiplexer pair
 XEip   vcc tip eip 0 npn13G2 Nx=1
