@@ -51,10 +51,17 @@ test:
 
 check: all test signoff
 
+# The configurations run side by side and their logs print in turn.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	@mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); rm -f build/$$name.signoff.rc; \
+	    (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/$$name.signoff.log; \
+	    [ "$$(cat build/$$name.signoff.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 sim: all
