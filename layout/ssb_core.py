@@ -522,21 +522,28 @@ def lowpass_groups():
     return upper, lower
 
 
+PCELL_KINDS = {"rsil": "rsil", "cap_cmim": "cmim", "npn13G2": "npn13G2"} | MOS_KINDS
+
+
+def pcell_params(model, values):
+    """PCell parameters of one schematic device."""
+    if model == "rsil":
+        return straight(values["w"], values["l"])
+    if model == "cap_cmim":
+        return cap_params(values["w"], values["l"])
+    if model == "npn13G2":
+        return {"Nx": int(values.get("Nx", 1))}
+    return {"w": values["w"], "l": values["l"], "ng": int(values["ng"])}
+
+
 def draw_lowpass(sheet):
     cell = sheet.cell("ssb_lowpass")
     table = DEVICES["ssb_lowpass"]
 
     def params(name):
-        _, model, values = table[name]
-        if model == "rsil":
-            return straight(values["w"], values["l"])
-        if model == "cap_cmim":
-            return cap_params(values["w"], values["l"])
-        if model == "npn13G2":
-            return {"Nx": int(values.get("Nx", 1))}
-        return {"w": values["w"], "l": values["l"], "ng": int(values["ng"])}
+        return pcell_params(*table[name][1:])
 
-    kinds = {"rsil": "rsil", "cap_cmim": "cmim", "npn13G2": "npn13G2"} | MOS_KINDS
+    kinds = PCELL_KINDS
 
     # upper row, outer edge to middle on the p side, mirrored on the n side
     upper, lower = lowpass_groups()
@@ -653,16 +660,9 @@ def draw_bias(sheet, ports):
         raise RuntimeError(f"no drawing for {sorted(unknown)}")
 
     def params(name):
-        _, model, values = devices[name]
-        if model == "rsil":
-            return straight(values["w"], values["l"])
-        if model == "cap_cmim":
-            return cap_params(values["w"], values["l"])
-        if model == "npn13G2":
-            return {"Nx": int(values.get("Nx", 1))}
-        return {"w": values["w"], "l": values["l"], "ng": int(values["ng"])}
+        return pcell_params(*devices[name][1:])
 
-    kinds = {"rsil": "rsil", "cap_cmim": "cmim", "npn13G2": "npn13G2"} | MOS_KINDS
+    kinds = PCELL_KINDS
     sizes = {name: sheet.size(kinds[devices[name][1]], params(name)) for name in upper + lower}
     gap = 3000
     well = 2500
