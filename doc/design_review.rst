@@ -137,3 +137,234 @@ Each was checked against the design as built, with the result below.
        exercise one block, and the whole-circuit run is used only for the
        comparison.
      - pending item model
+
+3 Review of the first cut as built
+==================================
+
+A reviewer who had no part in the design read the schematics and the runs of
+the first cut, and worked the cases below by calculation. Each finding was
+then shown in a short run, fixed at its cause where a fix was found, and run
+again. The runs are ``signoff sim`` of the benches named, on the schematic,
+on 2026-12-20. Whole-circuit figures before the fix come from the first
+cut's settings, those after from the settings of doc/simulation.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 24 18
+
+   * - No.
+     - Failing case
+     - Run before and after
+     - Fix
+     - Covered by
+   * - 11
+     - At slow_hot channel 3 gave 156 mVppd at the pins. The three-pole
+       ladder near 500 MHz passed 0.14 of the 499.2 MHz fundamental there,
+       against 0.35 at typical.
+     - core bench: gate swing 365 mVppd at typical and 221 at slow_hot
+       before, 520 and 685 to 703 after; channel 3 tank at slow_hot 89 mVppd
+       before, 180 after with code 3 and 250 with code 0.
+     - A polyphase notch between the I16 and Q16 paths takes the third
+       harmonic, so the ladder poles sit near 2 GHz. A gate amplitude loop
+       sets part of the limiter tail. The slow corners take their own trim
+       code (section 5).
+     - amplitude row; gate_mvppd printed by the core bench at every corner
+   * - 12
+     - The lower pairs had gm*Rs near 0.2 and regenerated the third harmonic
+       of f0/16 (5491.2 MHz on channel 1, -30.1 dBc at fast_cold).
+     - core bench at fast_cold: steering 0.97 before, 0.53 after; pair
+       third harmonic -32.1 dB before (partly cancelling the ladder's),
+       -29.6 dB after with the pair linear, the tank product -33.7 dBc before
+       and -35.5 dBc after.
+     - 100 ohm degeneration (gm*Rs about 1.2) and a 2.5 mA tail.
+     - spurs rows; pair_h3_dbc and steering printed by the core bench
+   * - 13
+     - The LO third-harmonic products (12480 MHz on channel 1, 11481.6 MHz
+       on channel 3) were the worst spur at every corner, -26.6 dBc at
+       fast_cold.
+     - outpath bench: the path rejects 12 GHz against 4.5 GHz by only 0.7 dB
+       at fast_cold and 3.3 dB at slow_hot. Load poles near 7 GHz gave 0.9 dB
+       of channel tilt at typical and 1.6 dB at slow_hot for 4.5 dB more
+       rejection at fast_cold.
+     - No output-path filter was found that keeps the channel tilt under
+       0.3 dB at every corner, because every rsil, MIM or HBT pole moves by
+       about 2 to 1 between slow_hot and fast_cold. At fast_cold channel 1 sat
+       5 dB under channel 3 with the typical code, and its own trim code
+       lifts the carrier that the product is judged against.
+     - spurs rows at every corner; gains at 3494.4, 4492.8 and 12 GHz printed
+       by the outpath bench
+   * - 14
+     - Each f0/16 gate follower was one npn13G2 instance, whose 10 % area
+       draw moved the f0/16 phase between I16 and Q16.
+     - core bench at typical with one follower instance at Nx=1.1 standing
+       in for a draw: image -59.5 to -48.3 dBc before, unchanged after.
+     - Four instances a follower, with a 1.5 mA sink.
+     - image_mismatch on five samples
+   * - 15
+     - The bias follower XQef had VCE of 2.05 V at typical and 2.23 V at
+       fast_cold against the kit's 1.6 V.
+     - bias bench with ``.option warn=1``: warnings at every corner before,
+       none after; VCE 1.25 to 1.41 V with power-up after.
+     - A diode-connected npn13G2 in the collector, 0.15 pF compensation and
+       a 39 ohm line resistor.
+     - soa row (spectrum run from the first window on); soa_warnings of the
+       bias bench; pending item soa_powerup for the supply ramp
+   * - 16
+     - Ripple sidebands on the f0/2 side of channels 1 and 3 reached
+       -34.5 dBc, about 10 dB over the other side.
+     - ripple_attr bench (ripple on one block at a time, channel 1,
+       slow_cold), section 3.1.
+     - Open, see section 3.1.
+     - ripple row; ``make ripple-attribution``
+   * - 17
+     - At slow_hot the f0/2 tone on channel 1 was -30.3 dBc, and the mux's
+       off input was taken to leak by 45 to 49 dB.
+     - outpath bench with the off f0/2 input at the slow_hot swing of
+       1293 mVppd: isolation 98.6 to 103.2 dB for f0/2 and 66.3 to 72.9 dB
+       for the tank at the four corners. In the whole circuit the f0/2 tone
+       on channel 1 at slow_hot is -36.8 dBc with the first-cut core, and
+       it comes from the mixer, whose carrier was low there.
+     - No change to the mux. The amplitude fix of finding 11 and the slow
+       corner's trim code raise the carrier.
+     - isolation_db of the outpath bench at every corner; spurs rows
+   * - 18
+     - A spectrum run cost 10.5 to 14 CPU minutes and a hop run 27 to 37.
+     - doc/simulation.rst
+     - Trapezoidal steps with KLU, reltol 1e-3, a sine bench clock, four
+       hops.
+     - cpu_s of every bench; CI time in the README
+   * - 19
+     - The bias loop's stability was shown only by a step undershoot.
+     - bias bench: no loop-gain figure before; phase margin 74.3 to 78.5
+       degrees after, crossover 88 to 222 MHz.
+     - Tian's method in .ac across a 200 ohm probe resistor that carries no
+       current, with the full tail load on vbn.
+     - bias_phase_margin row at every corner
+
+3.1 Ripple attribution
+----------------------
+
+The ripple bench (benches/ripple.sp) wires the top level again with one
+supply net a block and puts the 20 mVpp, 249.6 MHz square ripple on one of
+them, every other block running from the clean ramp. It runs channel 1 from
+reset and takes one window at 20 ns. The runs below are
+``make ripple-attribution`` on the first-cut circuit at slow_cold (trapezoidal,
+reltol 1e-4, 2.5 ps). With no ripple at all the window reads -54.3 dBc,
+which is the AC coupling of the f0/16 path still settling at 20 ns, so a
+block that reads about -54 dBc adds nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Ripple on
+     - Upper sideband (3744.0 MHz)
+     - Lower sideband (3244.8 MHz)
+   * - none
+     - -54.3 dBc
+     - -63.2 dBc
+   * - bias
+     - -54.7 dBc
+     - -63.1 dBc
+   * - divchain
+     - -40.3 dBc
+     - -59.2 dBc
+   * - ssb_core and coils
+     - -46.9 dBc
+     - -59.1 dBc
+   * - lomux
+     - -50.6 dBc
+     - -72.2 dBc
+   * - outbuf
+     - -54.5 dBc
+     - -63.2 dBc
+   * - cml2cmos and level_up
+     - -54.5 dBc
+     - -65.1 dBc
+   * - every block
+     - -35.2 dBc
+     - -48.9 dBc
+
+The divider's share adds up with those of the core and the mux to the
+every-block figure. The upper sideband of channel 1 is f0/2 - 249.6 MHz,
+that is f0/2 mixed with a 249.6 MHz tone in the f0/16 path: a ripple at
+half of f0/16 modulates alternate f0/16 periods, which puts tones at
+f0/16 +- 249.6 MHz, and the low-pass passes the 249.6 MHz one better than
+the fundamental. Probes in the same run with ripple on the divider alone
+placed the conversion. The divider's f0/16 output carried a 249.6 MHz tone
+at -45.9 dB under its fundamental, the limiter's output -44.0 dB and the
+gates -42.5 dB. The limiter therefore did not remove it. With its tail
+replaced by an ideal 1.2 mA source, a diagnostic run only, the divider's
+share fell from -40.3 to -48.6 dBc and the every-block figure from -35.2 to
+-44.4 dBc. The limiter's tail current is modulated by the ripple on the tail
+gate line, which the divider's tails couple into it (0.24 mV at 249.6 MHz on
+vbn), and by its emitter node, which follows the ripple on the divider's
+output common mode.
+
+Attempts on the limiter tail, spectrum bench at slow_cold with the first-cut
+core (sine clock, trapezoidal, reltol 1e-3, 4 ps), ripple_dbc:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Limiter tail
+     - ripple_dbc
+   * - first cut
+     - -32.8 dBc
+   * - gate through 1 kohm and 2 pF from vbn
+     - -36.2 dBc
+
+4 Crossed corners
+=================
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow beyond the four sign-off corners, by
+``make crossed-corners`` (signoff/crossed/crossed.toml) on the schematic on
+2026-12-20, outside CI. The trim code follows the MIM corner, as the trim
+table does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - slow_cold_high
+     - fast_hot_low
+     - slow_mos_fast_passives
+     - fast_mos_slow_passives
+   * - MOS, passives and HBT, supply, temperature
+     - ss, wcs, 2.625 V, -40 C
+     - ff, bcs, 2.375 V, 125 C
+     - ss, bcs, 2.375 V, 125 C
+     - ff, wcs, 2.625 V, -40 C
+   * - bias: settle_ns, phase margin
+     - 9.6 ns, 76.4 deg
+     - 12.8 ns, 74.1 deg
+     - 12.0 ns, 74.3 deg
+     - 10.1 ns, 76.4 deg
+   * - divchain: f16_mhz, f0/2 quadrature error
+     - 499.203, 0.009 deg
+     - 499.203, 0.009 deg
+     - 499.203, 0.015 deg
+     - 499.201, 0.001 deg
+   * - core: image, tank, steering, balance
+     - -55.0 dBc, 303 mVppd, 0.58, 0.53 dB
+     - -53.5 dBc, 252 mVppd, 0.56, 0.15 dB
+     - -53.0 dBc, 239 mVppd, 0.57, 0.19 dB
+     - -56.0 dBc, 314 mVppd, 0.57, 0.55 dB
+   * - outpath: isolation, compression, tank gain
+     - 69.1 dB, 0.18 dB, 1.33
+     - 69.9 dB, 0.16 dB, 1.50
+     - 70.0 dB, 0.16 dB, 1.50
+     - 69.3 dB, 0.17 dB, 1.33
+   * - converter: delay, clk16 duty, shifter fall
+     - 450 ps, 0.44, 924 ps
+     - 546 ps, 0.42, 1174 ps
+     - 738 ps, 0.35, 1604 ps
+     - 341 ps, 0.48, 700 ps
+
+Every block works at every crossing, with no SOA warning in the bias and
+outpath benches. The slowest converter and shifter are at slow MOS and 125 C
+whatever the passives, as at slow_hot, so the hop budget of slow_hot covers
+them. The whole-circuit rows were not run at these corners.

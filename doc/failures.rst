@@ -190,6 +190,16 @@ comes from a model or an extracted layout.
      - That diode stack at 100 uA is the node that also stopped the first
        KLU runs.
      - reltol stays at 1e-3.
+   * - hop bench
+     - With an 8 ps maximum step the hop run stopped with 'timestep too
+       small' in the same cascode at 8.9 ns at typical and at 30.2 ns at
+       fast_cold, once the new bias and core were in. A 12 ns run showed it
+       again. A 0.2 pF capacitor on the diode stack, and the stack without
+       self-heating, only moved the stall to 8.1 and 6.8 ns.
+     - The trapezoidal step grows too far while the tail line comes up
+       through the outbuf cascode bias.
+     - The hop bench is back at a 4 ps maximum step, which ran through at
+       every corner. 6 ps also passed the 12 ns run.
    * - ripple bench
      - A 2 kohm, 2 pF filter on the limiter tail gate gave -27 dBc on both
        sides of channel 1 in the ripple bench, against -40 dBc before.

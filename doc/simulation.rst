@@ -32,7 +32,7 @@ as ``cpu_s``.
    * - hop
      - trapezoidal, KLU
      - 1e-3
-     - 8 ps
+     - 4 ps
      - 65 ns: four hops (2 to 1, 1 to 3, 3 to 2, 2 to 3), 11 ns apart
    * - trim
      - trapezoidal, KLU
@@ -45,6 +45,10 @@ a 2 ps maximum step. A spectrum run took 630 to 840 s and a hop run over 87 ns
 took 27 to 37 minutes. Gear integration held the step near 2 ps through the
 whole record. Trapezoidal integration takes steps of about 3 ps in the
 settled circuit, and KLU cut the time of one Newton iteration by a fifth.
+The bench clock is a 7987.2 MHz sine through 50 ohm on each side. A pulse
+source with 25 ps edges put four breakpoints into every clock period, and
+the sine took 11728 time steps over the spectrum record against 15616, with
+every judged figure within 1 dB and 0.3 % of the pulse clock's.
 
 2 Convergence check
 ===================
@@ -96,16 +100,19 @@ settling.
      - 0.066
      - 0.013
      - 0.05 dB
-   * - hop settle_ns (8 ps against 4 ps and 2 ps)
-     - 3.6576
+   * - hop settle_ns (4 ps against 2 ps)
      - 3.6577
-     - 3.6580 (trap, 2 ps)
-     - 0.0004 ns
+     - 3.6580
+     - none
+     - 0.0003 ns
 
 A 6 ps maximum step on the spectrum bench moved the image by 0.7 dB and the
 channel 3 amplitude by 0.6 % and took no less time, so 4 ps was kept. On the
-hop bench reltol 2e-3 stopped with 'timestep too small' in the outbuf cascode
-diode stack at 13 ns, so reltol stays at 1e-3.
+hop bench an 8 ps step gave the same settling within 0.0004 ns, but once the
+new bias and core were in it stopped with 'timestep too small' in the outbuf
+cascode diode stack during power-up, at typical and fast_cold, so the hop
+bench stays at 4 ps. reltol 2e-3 stopped in the same place, so reltol stays
+at 1e-3.
 
 3 KLU
 =====
@@ -113,9 +120,11 @@ diode stack at 13 ns, so reltol stays at 1e-3.
 The first cut tried KLU with gear integration and dropped it, because the
 spectrum runs with mismatch stopped with 'timestep too small' in an HBT of a
 diode stack at 100 uA. The same diode stack (XQcb2 of outbuf) is where
-reltol 2e-3 fails above, so the failure follows the tolerance on that node
-more than the solver. With reltol 1e-3 and trapezoidal integration the
-mismatch samples of the sign-off run complete with KLU (section 4).
+reltol 2e-3 and an 8 ps step fail above, so the failure follows the step
+and tolerance on that node more than the solver. With reltol 1e-3, a 4 ps
+step and trapezoidal integration, the five mismatch samples of the spectrum
+bench completed with KLU in every run made since (signoff sim of the
+spectrum bench at every corner, twice, on 2026-12-20).
 
 4 Run cost
 ==========
