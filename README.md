@@ -16,8 +16,9 @@ retimer is SystemVerilog synthesised onto sg13g2_stdcell.
  clk_p/n -> [divchain: receiver, /2 -> I2,Q2 (3993.6) -> /2 /2 /2 -> I16,Q16 (499.2)]
                | I2,Q2 (LO buffers)        | I16,Q16 (EF)           | I16 (Q16 to a dummy)
                |                           v                        v
-               +--> [ssb_core: RC low-pass, AC coupling, Gilbert cells with   [cml2cmos] -> clk16
-               |     switched lower pairs on Q16, trim banks] <- trim[2:0]         |
+               +--> [ssb_core: limiters, 2 GHz ladders, polyphase   [cml2cmos] -> clk16
+               |     notch, gate amplitude loop, Gilbert cells with       |
+               |     switched lower pairs on Q16, trim banks] <- trim[2:0]|
                |              | tank nodes <-> [coil] x2                 [chan_retimer] <- chan[1:0], rst_n
                |              v                                                    |
                +--> [lomux x2: f0/2 or mixer] <------ sideband, direct <---- [level_up]
@@ -30,52 +31,68 @@ retimer is SystemVerilog synthesised onto sg13g2_stdcell.
 
 The table below gives the worst figure of each row over the four corners
 (typical, slow_cold, slow_hot, fast_cold) and, where the row says so, five
-fixed-seed mismatch samples at typical. Every figure comes from the schematic,
-with estimated wire loads, in the `signoff run signoff/orphase.toml` of CI on
-a clean clone on 2026-12-20, except the core bench's, which comes from
-`signoff sim signoff/orphase.toml core --corner typical` on the same day. No
-block is drawn yet, and no figure comes from a model.
+fixed-seed mismatch samples at typical. The figures come from
+`signoff run signoff/orphase.toml` and `signoff run signoff/ssb_core.toml`
+on the circuits, benches and measurements of commit 8eced0e, on 2026-12-20. The
+whole-circuit rows simulate the schematic of every block, with estimated
+wire loads. core_image simulates the extracted layout of ssb_core. No figure
+comes from a model.
 
 | Row | Specification | Worst | Where | Status |
 |---|---|---|---|---|
 | function (channels in I and Q) | 3 | 3 | every corner | met |
-| power | 180 mW or less at typical | 129.1 mW | typical | met |
-| hop settling | 6 ns or less | 4.93 ns | slow_cold | met |
-| image | -30 dBc or lower | -49.8 dBc | slow_hot | met |
-| image with mismatch | -30 dBc or lower | -30.8 dBc | typical, sample 2 | met, 0.8 dB of margin |
-| image stretch | -40 dBc or lower | -30.8 dBc | typical, sample 2 | missed (stretch) |
-| spurs | -25 dBc or lower | -26.6 dBc | fast_cold | met |
-| spurs with mismatch | -25 dBc or lower | -29.0 dBc | typical, sample 1 | met |
-| ripple sidebands | -40 dBc or lower | -34.5 dBc | slow_cold | missed, pending |
-| ripple stretch | -50 dBc or lower | -34.5 dBc | slow_cold | missed (stretch) |
-| amplitude | 300 mVppd or more | 156 mVppd | slow_hot | missed, pending |
-| channel 1 against 3 | 1.5 dB or less | 5.15 dB | fast_cold | missed, pending (typical code at every corner) |
-| I/Q phase error | 4 degrees or less | 0.09 degrees | slow_hot | met |
-| I/Q phase error with mismatch | 4 degrees or less | 1.58 degrees | typical, sample 2 | met |
+| power | 180 mW or less at typical | 138.6 mW | typical | met |
+| hop settling | 6 ns or less | 4.60 ns | slow_hot | met |
+| image | -30 dBc or lower | -47.1 dBc | slow_hot | met |
+| image with mismatch | -30 dBc or lower | -37.3 dBc | typical, sample 2 | met |
+| image stretch | -40 dBc or lower | -37.3 dBc | typical, sample 2 | missed (stretch) |
+| spurs | -25 dBc or lower | -29.2 dBc | fast_cold | met |
+| spurs with mismatch | -25 dBc or lower | -29.2 dBc | typical, sample 5 | met |
+| ripple sidebands | -40 dBc or lower | -33.6 dBc | slow_cold | missed, pending |
+| ripple stretch | -50 dBc or lower | -33.6 dBc | slow_cold | missed (stretch) |
+| amplitude | 300 mVppd or more | 380 mVppd | slow_cold | met |
+| channel 1 against 3 | 1.5 dB or less | 0.54 dB | slow_cold | met |
+| I/Q phase error | 4 degrees or less | 0.11 degrees | slow_hot | met |
+| I/Q phase error with mismatch | 4 degrees or less | 1.24 degrees | typical, sample 2 | met |
+| bias loop phase margin | 45 degrees or more | 74.3 degrees | fast_cold | met |
+| core image, extracted core | -30 dBc or lower | -43.3 dBc | slow_hot | met |
 | model agreement | 3 dB or less | | | no model yet, pending |
 | logic bench, reset test, slack, routing | | | | not built yet, pending |
-| bias start-up (own row) | 20 ns or less | 19.7 ns | slow_hot | met |
-| bias loop step undershoot (own row) | 30% or less | 12.9% | slow_hot | met |
-| core bench image (no row yet) | | -59.7 dBc | typical | recorded |
+| bias start-up (own row) | 20 ns or less | 16.8 ns | slow_hot | met |
+| bias loop step undershoot (own row) | 30% or less | 5.4% | slow_hot | met |
+| SOA warnings in operation (own row) | none | 2683 to 96675 | every corner | missed, pending |
 
-At typical the outputs carry 447 mVppd on channels 1 and 3 and 788 mVppd on
-channel 2, with carrier harmonics (reported, not judged) up to -6.6 dBc. Each
-whole-circuit run prints the analysis time that ngspice reports (`cpu_s`): in CI, with eight runs at a
-time on eight cores, the function and spectrum runs took 9 to 12 CPU minutes
-and the hop runs 27 to 37. Whole-circuit runs are not yet within the aim of
-4 CPU minutes.
+The ripple row is missed at slow_cold and fast_cold (-33.6 and -34.5 dBc),
+and met at typical and slow_hot (-38.7 and -39.1 dBc). In operation, HBTs
+of the LO buffers, the f0/16 limiters and the amplitude-loop detector exceed
+the kit's 1.6 V VCE. Both stand in signoff/pending, the ripple row with
+its three recorded attempts.
+
+At typical the outputs carry 444 and 439 mVppd on channels 1 and 3 and
+772 mVppd on channel 2. The carrier harmonics (reported, not judged) reach
+-4.9 dBc at slow_cold. The drawn core takes 721 um by 948 um (683,790 um2 by signoff's
+area figure), with zero DRC errors and an LVS match. Its extracted tank
+nodes carry 38 to 51 fF of wiring against the 20 fF that the schematic
+estimates, and the whole-circuit benches do not use the extracted core yet
+(pending item ssb_core_layout_key).
+
+Every bench prints the analysis time that ngspice reports (`cpu_s`). In the
+run above, with about 17 runs sharing 8 cores, spectrum runs took 312 to
+486 s, hop runs 523 to 689 s and the extracted core bench 1059 to 1121 s.
+The aim is 240 s for a spectrum run and 480 s for a hop run.
+doc/simulation.rst gives the step settings and their convergence check.
 
 ## 3 Blocks
 
 Each block is one SPICE file in circuit/. The table below gives each block's
-job and its current from vcc at typical, as its block bench measured it on
-the schematic (benches/block/, `scripts/blocksim`).
+job and its current from vcc at typical, from its block bench on the
+schematic (`signoff sim signoff/orphase.toml BENCH`).
 
 | Block | File | Job | mA |
 |---|---|---|---|
-| bias | bias.spice | diode reference from ibias, emitter follower driving the tail gate line vbn through 50 ohm | 0.3 |
+| bias | bias.spice | diode reference from ibias, emitter follower with a collector diode driving the tail gate line vbn through 39 ohm | 0.3 |
 | divchain | divchain.spice | clock receiver, four master-slave CML divide-by-2 stages, f0/2 LO buffers, stage 2 dummy on Q2, f0/16 followers | 14.9 |
-| ssb_core | ssb_core.spice | two SSB mixers of two Gilbert cells each, f0/16 limiters and three-pole low-pass with gate followers, switched crossed lower pairs on Q16, 3-bit trim banks, tank shunts | 15.0 |
+| ssb_core | ssb_core.spice | two SSB mixers of two Gilbert cells each with 100 ohm degenerated lower pairs, switched crossed pairs on Q16, f0/16 limiters, 2 GHz ladders, a polyphase notch at 1497.6 MHz, four-instance gate followers, a gate amplitude loop, 3-bit trim banks, tank shunts | 18.9 |
 | coil | coil.spice | lumped 2 nH centre-tapped coil, Q of 8 at 3993.6 MHz and 27 C, +0.39 %/K | 0 |
 | lomux | lomux.spice | per output, cascoded degenerated HBT pairs passing f0/2 or the tank, steered tails | 4.3 each |
 | outbuf | outbuf.spice | per output, followers and a cascoded degenerated pair driving the pins | 6.0 each |
@@ -88,9 +105,18 @@ them. The I16 cells carry the same pair structure, always on. The filters
 therefore never switch, and a hop costs the logic delay, the tail switching and
 the tank settling.
 
-The typical trim code is 3. It was chosen by `make trim-sweep`, which runs the
-core bench on the schematic at typical for codes 0 to 7: code 3 left 0.17 dB
-between channels 1 and 3, codes 2 and 4 left 1.86 and 1.40 dB.
+The third harmonic of the f0/16 square wave is taken by a polyphase notch
+between the I16 and Q16 paths, because the third harmonic of a quadrature
+square wave has the reversed I/Q sequence. The low-pass ladders can then sit
+near 2 GHz, where the rsil and MIM corners move the 499.2 MHz fundamental
+little, and a gate amplitude loop holds the lower-pair drive over corners.
+
+The trim code is chosen per process at 27 C by `make trim-sweep`, which runs
+the trim bench (whole circuit, channels 1 and 3 at the pins) for codes 0 to
+7. It chose code 3 at typical (0.63 dB between channels 1 and 3), 0 for the
+slow process (0.34 dB) and 6 for the fast one (0.08 dB). circuit/trim_table.spice
+holds the codes with the sweep's figures, and the slow and fast corners
+replay them at their own temperatures.
 
 ## 4 Set-up
 
@@ -99,16 +125,23 @@ the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `signoff` is the
 project's sign-off: only a last line that reads SIGNOFF PASS is signed off.
 Rows not met yet, and parts not built yet, stand in `signoff/pending`.
 
-Run the function bench at typical (the main simulation, about 11 CPU minutes):
+Run the spectrum bench at typical (the main simulation, about 5 CPU minutes):
 
-    make sim BENCH=function CORNER=typical
+    make sim BENCH=spectrum CORNER=typical
+
+Draw the core (build/gds/ssb_core.gds):
+
+    make layout
 
 Run the tests and the sign-off (the test command, which CI runs):
 
     make check
 
 `.ci/run` installs the Python packages, prints the pending list and calls
-`make check`.
+`make check`, which builds the retimer netlist and the layout, runs the
+tests and signs off both configurations side by side. The sweeps that CI does
+not run are make targets: `make trim-sweep`, `make ripple-attribution` and
+`make crossed-corners`.
 
 ## 5 Pins
 
@@ -136,10 +169,11 @@ An asynchronous select can otherwise be caught on two different edges.
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE file a block, the top level orphase.spice and the trim table |
+| layout/ | the klayout.db script that draws ssb_core, and its PNG script |
 | rtl/, logic/ | the retimer in SystemVerilog and its synthesis script |
-| benches/ | the sign-off benches, their shared harness and the receive-quad load |
-| benches/block/ | block benches used in design (`scripts/blocksim DECK CORNER`) |
-| measure/ | spectrum, function and settling measurements (Python) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
-| tests/ | measurement tests, with their inputs in tests/cases/ |
+| benches/ | the sign-off benches, their shared harness, the receive-quad load, the trim and ripple benches |
+| benches/block/ | block benches, run by `signoff sim signoff/orphase.toml BENCH` |
+| measure/ | spectrum, function, settling, core, trim and ripple measurements (Python) |
+| signoff/ | the sign-off configurations, the locked limits, the pending list and the crossed-corner configuration |
+| doc/ | design review, design failures, simulation settings and the layout picture |
+| tests/ | measurement tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
