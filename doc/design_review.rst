@@ -314,6 +314,22 @@ core (sine clock, trapezoidal, reltol 1e-3, 4 ps), ripple_dbc:
      - -32.8 dBc
    * - gate through 1 kohm and 2 pF from vbn
      - -36.2 dBc
+   * - the same, with the tail 3 um long (the limiter's amplitude moved too)
+     - -32.6 dBc
+   * - the core with the notch and the amplitude loop, code 3
+     - -34.6 dBc
+   * - the same, its limiter tails through 1 kohm and 2 pF
+     - -34.7 dBc
+
+With the notch and the amplitude loop in, the same attribution at slow_cold
+(``make ripple-attribution`` on the circuits of commit 8eced0e) reads
+-43.6 dBc with no ripple at all, because the amplitude loop is still
+settling at 20 ns. The divider (-39.9 dBc) and the core (-42.6 dBc) stand
+above that floor, and every block together gives -38.0 dBc. The spectrum
+bench reads -33.6 dBc at slow_cold and -34.5 dBc at fast_cold with the
+per-process trim codes, so the ripple row stays pending with these attempts.
+The attribution bench needs a later window before it can rank the smaller
+shares of the present core.
 
 4 Crossed corners
 =================
