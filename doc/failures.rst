@@ -132,6 +132,28 @@ comes from a model or an extracted layout.
        from collector to emitter.
      - Open. The soa row judges the run from the first window on, and the
        power-up count is printed as soa_powerup_warnings.
+   * - ssb_core
+     - A gate amplitude loop with the ladder moved up to 700 MHz pushed the
+       5491.2 MHz product on channel 1 to -25.0 dBc at fast_cold (core
+       bench).
+     - A ladder fast enough to keep the fundamental at slow_hot passes the
+       third harmonic of f0/16 at fast_cold, because rsil and MIM move its
+       poles by 2.65 to 1.
+     - A polyphase notch between I16 and Q16 takes the third harmonic, and
+       the ladder poles sit near 2 GHz.
+   * - ssb_core
+     - The amplitude loop drove the limiters into saturation at slow_hot,
+       with their base-collector junctions about 0.8 V forward.
+     - Nothing bounded the loop's share of the limiter tail.
+     - A 0.8 mA cap device (XMk) under the loop's share.
+   * - ssb_core layout
+     - The extracted core gave -38.6 dBc of image and 0.32 degrees of gate
+       quadrature error at typical with the first floorplan, against
+       -53.9 dBc on the schematic (core bench).
+     - The I16 and Q16 gate buses carried different wiring.
+     - Symmetric I and Q buses and mirrored I16 and Q16 devices: i16fp and
+       q16fp now carry 283.5 and 281.4 fF, and the image is -45.7 dBc at
+       typical (-43.3 dBc worst, slow_hot, signoff run).
    * - whole circuit
      - Spectrum runs with mismatch stopped with 'timestep too small' in an
        HBT of a diode stack at 100 uA.
