@@ -129,8 +129,8 @@ spectrum bench at every corner, twice, on 2026-12-20).
 4 Run cost
 ==========
 
-The analysis times below are those that ngspice printed on this machine,
-with seven to twelve runs sharing eight cores.
+The analysis times below are those that ngspice printed on this machine
+(8 cores). CPU time grows with the number of runs that share the cores.
 
 .. list-table::
    :header-rows: 1
@@ -139,9 +139,17 @@ with seven to twelve runs sharing eight cores.
    * - Bench
      - First cut
      - Now
-   * - spectrum, typical
-     - 782.6 s (gear, 1e-4, 2 ps)
-     - 262.2 s
-   * - hop, typical
+   * - spectrum
+     - 630 to 840 s in CI; 782.6 s at typical with six runs at a time
+     - 262.2 s at typical in the convergence check above, seven to ten
+       runs at a time; 312 to 486 s in the signoff runs of the README, about
+       17 runs at a time
+   * - hop
      - 27 to 37 minutes (87 ns, six hops)
-     - 533.6 s (65 ns, four hops)
+     - 523 to 689 s (65 ns, four hops) in the signoff runs of the README
+   * - core, extracted layout
+     - none
+     - 1059 to 1121 s in the signoff run of signoff/ssb_core.toml
+
+The spectrum run is over the aim of 240 s and the hop run over the aim of
+480 s when the machine is full, which stands in signoff/pending (cpu_time).

@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 
 from lomeas import CARRIER, F2, F16, T_REP  # noqa: E402
+from test_lomeas import time_axis  # noqa: E402
 
 POST = os.path.join(ROOT, "measure", "post.py")
 STARTS = {"ch1": 1.0 * T_REP, "ch3": 2.5 * T_REP}
@@ -23,14 +24,6 @@ COLUMNS = ("tank_i", "tank_q", "gate_i", "gate_q", "pair_diff", "pair_sum")
 # ----------------------------------------------------------------------------
 # Signals
 # ----------------------------------------------------------------------------
-
-def time_axis(stop, step=0.5e-12, seed=3):
-    """Uneven steps as ngspice writes them."""
-    rng = np.random.default_rng(seed)
-    steps = step * (0.6 + 0.8 * rng.random(int(stop / step) + 10))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
-
 
 def cosine(time, frequency, amplitude, phase_deg=0.0):
     return amplitude * np.cos(2 * math.pi * frequency * time + math.radians(phase_deg))
@@ -66,7 +59,7 @@ def channel_signals(time, channel, tank=0.15, image_db=-45.0, third_db=-35.0,
 
 def core_table(settings):
     """Channels 1 and 3 back to back; settings maps a channel to its keywords."""
-    time = time_axis(4.0 * T_REP)
+    time = time_axis(4.0 * T_REP, seed=3)
     table = {"time": time}
     table.update({name: np.zeros_like(time) for name in COLUMNS})
     for channel, start in STARTS.items():

@@ -86,7 +86,9 @@ doc/simulation.rst gives the step settings and their convergence check.
 
 Each block is one SPICE file in circuit/. The table below gives each block's
 job and its current from vcc at typical, from its block bench on the
-schematic (`signoff sim signoff/orphase.toml BENCH`).
+schematic. The ssb_core figure comes from `signoff sim signoff/orphase.toml
+core_block` on 2026-12-20, the others from the first cut's block benches,
+whose current these changes did not move by more than a few percent.
 
 | Block | File | Job | mA |
 |---|---|---|---|
