@@ -9,6 +9,8 @@ Reads the tables and marks that the bench deck wrote into the run folder
 Exits non-zero when a file is missing or cannot give a figure.
 """
 
+import cmath
+import math
 import os
 import re
 import sys
@@ -115,9 +117,6 @@ def core(folder):
     degeneration drops of one always-on lower pair, so their ratio is the
     pair's steering and the spectrum of pair_diff is that of its current.
     """
-    import cmath
-    import math
-
     table = lomeas.read_table(os.path.join(folder, "core.txt"))
     found = windows(lomeas.read_marks(os.path.join(folder, "marks.txt")))
     time = lomeas.column(table, "time")
@@ -201,7 +200,9 @@ def soa_warnings(folder, operating_from):
     if not any(re.search(r"\bwarn\s*=\s*1\b", line) for line in options):
         raise lomeas.MeasureError("the deck does not set .option warn=1")
     caps = [int(m.group(1)) for line in options for m in [re.search(r"\bmaxwarns\s*=\s*(\d+)", line)] if m]
-    cap = caps[-1] if caps else None
+    if not caps:
+        raise lomeas.MeasureError("the deck does not set maxwarns, whose default cuts the count short")
+    cap = caps[-1]
 
     before = after = 0
     for line in log.splitlines():
@@ -216,7 +217,7 @@ def soa_warnings(folder, operating_from):
             before += 1
         else:
             after += 1
-    if cap is not None and before + after >= cap:
+    if before + after >= cap:
         raise lomeas.MeasureError(f"the log holds {before + after} warnings, the maxwarns cap")
     return before, after
 

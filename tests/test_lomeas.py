@@ -485,6 +485,12 @@ def test_soa_warnings_counted(tmp_path):
     assert figures["soa_powerup_warnings"] == 2
 
 
+def test_soa_warnings_need_a_cap(tmp_path):
+    spectrum_run(tmp_path)
+    (tmp_path / "run.sp").write_text("bench\n.option method=trap warn=1\n.end\n")
+    assert post_fails("spectrum", tmp_path)
+
+
 def test_soa_warnings_at_the_cap_fail(tmp_path):
     spectrum_run(tmp_path)
     (tmp_path / "run.sp").write_text("bench\n.option method=trap warn=1 maxwarns=4\n.end\n")
