@@ -130,7 +130,8 @@ spectrum bench at every corner, twice, on 2026-12-20).
 ==========
 
 The analysis times below are those that ngspice printed on this machine
-(8 cores). CPU time grows with the number of runs that share the cores.
+(8 cores). CPU time grows with the number of runs that share the cores. CI
+is ``bash .ci/run`` on a clean clone of commit 01114de, which took 1175 s.
 
 .. list-table::
    :header-rows: 1
@@ -142,14 +143,13 @@ The analysis times below are those that ngspice printed on this machine
    * - spectrum
      - 630 to 840 s in CI; 782.6 s at typical with six runs at a time
      - 262.2 s at typical in the convergence check above, seven to ten
-       runs at a time; 312 to 486 s in the signoff runs of the README, about
-       17 runs at a time
+       runs at a time; 311 to 514 s in CI, about 17 runs at a time
    * - hop
      - 27 to 37 minutes (87 ns, six hops)
-     - 523 to 689 s (65 ns, four hops) in the signoff runs of the README
+     - 529 to 709 s (65 ns, four hops) in CI
    * - core, extracted layout
      - none
-     - 1059 to 1121 s in the signoff run of signoff/ssb_core.toml
+     - 980 to 1066 s in CI
 
 The spectrum run is over the aim of 240 s and the hop run over the aim of
 480 s when the machine is full, which stands in signoff/pending (cpu_time).

@@ -76,11 +76,13 @@ nodes carry 38 to 51 fF of wiring against the 20 fF that the schematic
 estimates, and the whole-circuit benches do not use the extracted core yet
 (pending item ssb_core_layout_key).
 
-Every bench prints the analysis time that ngspice reports (`cpu_s`). In the
-run above, with about 17 runs sharing 8 cores, spectrum runs took 312 to
-486 s, hop runs 523 to 689 s and the extracted core bench 1059 to 1121 s.
-The aim is 240 s for a spectrum run and 480 s for a hop run.
-doc/simulation.rst gives the step settings and their convergence check.
+Every bench prints the analysis time that ngspice reports (`cpu_s`). In
+`bash .ci/run` on a clean clone of commit 01114de (2026-12-20, 8 cores, both
+configurations side by side, about 17 runs sharing the cores), CI took
+1175 s. Spectrum runs took 311 to 514 s, hop runs 529 to 709 s and the
+extracted core bench 980 to 1066 s, with the same figures as above. The aim
+is 240 s for a spectrum run and 480 s for a hop run. doc/simulation.rst
+gives the step settings and their convergence check.
 
 ## 3 Blocks
 
