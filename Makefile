@@ -14,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout test check signoff sim trim-sweep ripple-attribution crossed-corners clean
+.PHONY: all rtl layout picture test check signoff sim trim-sweep ripple-attribution crossed-corners clean
 
 all: rtl layout
 
@@ -41,6 +41,10 @@ layout: build/gds/ssb_core.gds
 build/gds/ssb_core.gds: layout/ssb_core.py layout/drawing.py circuit/ssb_core.spice
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/ssb_core.py -rd out=$@
+
+# doc/ssb_core_layout.png is generated from the GDS by layout/picture.py
+picture: build/gds/ssb_core.gds
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/picture.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -33,8 +33,8 @@ The table below gives the worst figure of each row over the four corners
 (typical, slow_cold, slow_hot, fast_cold) and, where the row says so, five
 fixed-seed mismatch samples at typical. The figures come from
 `signoff run signoff/orphase.toml` and `signoff run signoff/ssb_core.toml`
-on the circuits, benches and measurements of commit 8eced0e, on 2026-12-20. The
-whole-circuit rows simulate the schematic of every block, with estimated
+on the circuits, benches and measurements of commit 8eced0e, on 2026-12-20.
+The whole-circuit rows simulate the schematic of every block, with estimated
 wire loads. core_image simulates the extracted layout of ssb_core. No figure
 comes from a model.
 
@@ -70,8 +70,10 @@ its three recorded attempts.
 
 At typical the outputs carry 444 and 439 mVppd on channels 1 and 3 and
 772 mVppd on channel 2. The carrier harmonics (reported, not judged) reach
--4.9 dBc at slow_cold. The drawn core takes 721 um by 948 um (683,790 um2 by signoff's
-area figure), with zero DRC errors and an LVS match. Its extracted tank
+-4.9 dBc at slow_cold. The drawn core takes 721 um by 948 um (683,790 um2
+by signoff's area figure), with zero DRC errors and an LVS match. Its
+picture, doc/ssb_core_layout.png, is generated from the GDS by
+`make picture` (layout/picture.py). Its extracted tank
 nodes carry 38 to 51 fF of wiring against the 20 fF that the schematic
 estimates, and the whole-circuit benches do not use the extracted core yet
 (pending item ssb_core_layout_key).
