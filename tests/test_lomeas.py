@@ -485,40 +485,30 @@ def test_soa_warnings_counted(tmp_path):
     assert figures["soa_powerup_warnings"] == 2
 
 
-def test_soa_warnings_need_a_cap(tmp_path):
-    spectrum_run(tmp_path)
-    (tmp_path / "run.sp").write_text("bench\n.option method=trap warn=1\n.end\n")
-    assert post_fails("spectrum", tmp_path)
-
-
-def test_soa_warnings_at_the_cap_fail(tmp_path):
-    spectrum_run(tmp_path)
-    (tmp_path / "run.sp").write_text("bench\n.option method=trap warn=1 maxwarns=4\n.end\n")
-    (tmp_path / "run.log").write_text(4 * SOA_LINE)
-    assert post_fails("spectrum", tmp_path)
-
-
-def test_soa_warning_without_time_fails(tmp_path):
-    spectrum_run(tmp_path)
-    (tmp_path / "run.log").write_text(SOA_LINE.replace("Time: 8.028e-10 ", ""))
-    assert post_fails("spectrum", tmp_path)
-
-
 def post_fails(bench, folder):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "post.py"), bench, str(folder)],
                             capture_output=True, text=True)
     return result.returncode != 0
 
 
-def test_soa_warnings_need_the_option(tmp_path):
-    spectrum_run(tmp_path)
-    (tmp_path / "run.sp").write_text("bench\n.option method=trap reltol=1e-4\n.end\n")
-    assert post_fails("spectrum", tmp_path)
+NO_TIME = SOA_LINE.replace("Time: 8.028e-10 ", "")
 
 
-def test_soa_warnings_need_the_log(tmp_path):
+@pytest.mark.parametrize("deck, log", [
+    ("bench\n.option method=trap warn=1\n.end\n", None),
+    ("bench\n.option method=trap warn=1 maxwarns=4\n.end\n", 4 * SOA_LINE),
+    (None, NO_TIME),
+    ("bench\n.option method=trap reltol=1e-4\n.end\n", None),
+    (None, ""),
+], ids=["no cap", "at the cap", "no time", "no option", "no log"])
+def test_soa_bad_input_fails(tmp_path, deck, log):
     spectrum_run(tmp_path)
-    (tmp_path / "run.log").unlink()
+    if deck is not None:
+        (tmp_path / "run.sp").write_text(deck)
+    if log == "":
+        (tmp_path / "run.log").unlink()
+    elif log is not None:
+        (tmp_path / "run.log").write_text(log)
     assert post_fails("spectrum", tmp_path)
 
 
