@@ -79,15 +79,18 @@ sim: all
 trim-sweep: all
 	bash scripts/trim_sweep.sh
 
-# Ripple on one block's supply at a time, channel 1 at slow_cold
+# Ripple on one block's supply at a time, channel 1 at slow_cold; a pipe
+# into tee would hide a failed run, so the log is printed after it
 ripple-attribution: all
 	signoff sim signoff/orphase.toml ripple_attr --corner slow_cold \
-	    --at ripple_block=0,1,2,3,4,5,6,7 -j 4 --out build/ripple_attr | tee build/ripple_attr.txt
+	    --at ripple_block=0,1,2,3,4,5,6,7 -j 4 --out build/ripple_attr > build/ripple_attr.txt; \
+	    status=$$?; cat build/ripple_attr.txt; exit $$status
 
 # Block benches at the crossed corners
 crossed-corners: all
 	signoff sim signoff/crossed/crossed.toml bias divchain core outpath converter \
-	    -j 4 --out build/crossed | tee build/crossed.txt
+	    -j 4 --out build/crossed > build/crossed.txt; \
+	    status=$$?; cat build/crossed.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -175,7 +175,6 @@ XNm  om   om   gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u  
 XNo  ctl  om   gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u        ; as XNm
 XCi  ctl  gnd  cap_cmim w=18u l=18u              ; 0.5 pF beside 1.2 pF of XMc gates
 
-
 * I mixer: I2*I16 -+ Q2*Q16
 XCii tip tin i2p i2n i16fp i16fn vcc gnd vbn gnd ssb_cell   ; pair b held off for matched loading
 XCiq tip tin q2p q2n q16fp q16fn sbb sb  vbn gnd ssb_cell

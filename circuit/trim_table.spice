@@ -6,9 +6,9 @@
 * Each code is the one with the smallest channel 1 to 3 difference at the
 * pins at 27 C, from make trim-sweep (trim bench, whole circuit on the
 * schematic, 2026-12-20). Balance in dB for codes 0 to 7:
-*   typical (tt)          4.76 2.85 1.04 0.63 2.20 3.65 5.03 6.25
-*   slow_cold at 27 C (ss) 0.34 1.46 3.16 4.66 5.99 7.14 8.09 8.75
-*   fast_cold at 27 C (ff) 9.40 7.87 6.20 4.54 2.95 1.41 0.08 1.47
+*   typical (tt)            4.76 2.85 1.04 0.63 2.20 3.65 5.03 6.25
+*   slow_cold at 27 C (ss)  0.34 1.46 3.16 4.66 5.99 7.14 8.09 8.75
+*   fast_cold at 27 C (ff)  9.40 7.87 6.20 4.54 2.95 1.41 0.08 1.47
 
 .param trim_code_typical = 3
 .param trim_code_wcs     = 0
