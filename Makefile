@@ -36,11 +36,20 @@ build/rtl/chan_retimer.spice: build/rtl/chan_retimer.json scripts/json2spice.py
 # Layout
 # ----------------------------------------------------------------------------
 
-layout: build/gds/ssb_core.gds
+layout: build/gds/ssb_core.gds build/pex/ssb_core.spice
 
 build/gds/ssb_core.gds: layout/ssb_core.py layout/drawing.py circuit/ssb_core.spice
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/ssb_core.py -rd out=$@
+
+# Magic's extraction, then the own one with parallel fingers merged, which
+# the benches simulate
+build/magic/ssb_core.spice: build/gds/ssb_core.gds circuit/ssb_core.spice signoff/ssb_core.toml
+	signoff extract -D own_extraction= --to build/magic --out build/magic/log signoff/ssb_core.toml ssb_core
+
+build/pex/ssb_core.spice: build/magic/ssb_core.spice layout/merge_fingers.py
+	mkdir -p build/pex
+	$(PYTHON) layout/merge_fingers.py $< -o $@
 
 # doc/ssb_core_layout.png is generated from the GDS by layout/picture.py
 picture: build/gds/ssb_core.gds

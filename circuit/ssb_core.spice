@@ -189,10 +189,10 @@ XCqq tqp tqn i2p i2n q16fp q16fn sb  sbb vbn gnd ssb_cell
 * differential mode. A floating capacitor leaves a lightly damped common-mode
 * resonance near 13 GHz that the output emitter followers drive into
 * oscillation.
-XCtip tip gnd  cap_cmim w=30.3u l=30.3u            ; fixed tank capacitor, centred with the bank at code 3
-XCtin tin gnd  cap_cmim w=30.3u l=30.3u            ; as XCtip
-XCtqp tqp gnd  cap_cmim w=30.3u l=30.3u            ; as XCtip
-XCtqn tqn gnd  cap_cmim w=30.3u l=30.3u            ; as XCtip
+XCtip tip gnd  cap_cmim w=29.8u l=29.8u            ; centred at code 3 with the 47 fF of drawn tank wiring
+XCtin tin gnd  cap_cmim w=29.8u l=29.8u            ; as XCtip
+XCtqp tqp gnd  cap_cmim w=29.8u l=29.8u            ; as XCtip
+XCtqn tqn gnd  cap_cmim w=29.8u l=29.8u            ; as XCtip
 XRtip tip vcc  gnd rsil w=0.5u l=103u b=0          ; half of the shunt for loaded Q near 6
 XRtin tin vcc  gnd rsil w=0.5u l=103u b=0          ; as XRtip
 XRtqp tqp vcc  gnd rsil w=0.5u l=103u b=0          ; as XRtip
