@@ -11,10 +11,17 @@
 .subckt ssb_cell outp outn lop lon inp inn sela selb vbn gnd
 
 * switching quad
-XQ1  outp lop e1 gnd npn13G2 Nx=2                ; 1 mA mean per side, Nx=2 keeps the 2 mA peak near top fT
-XQ2  outn lon e1 gnd npn13G2 Nx=2                ; as XQ1
-XQ3  outp lon e2 gnd npn13G2 Nx=2                ; as XQ1
-XQ4  outn lop e2 gnd npn13G2 Nx=2                ; as XQ1
+* Each device is two Nx=1 instances. The kit draws a 10% area mismatch for
+* each instance, and one Nx=2 instance left the f0/2 feedthrough at the tank
+* as high as -27.7 dBc over five samples.
+XQ1a outp lop e1 gnd npn13G2 Nx=1                ; 0.5 mA mean each, 1 mA peak near top fT
+XQ1b outp lop e1 gnd npn13G2 Nx=1                ; as XQ1a
+XQ2a outn lon e1 gnd npn13G2 Nx=1                ; as XQ1a
+XQ2b outn lon e1 gnd npn13G2 Nx=1                ; as XQ1a
+XQ3a outp lon e2 gnd npn13G2 Nx=1                ; as XQ1a
+XQ3b outp lon e2 gnd npn13G2 Nx=1                ; as XQ1a
+XQ4a outn lop e2 gnd npn13G2 Nx=1                ; as XQ1a
+XQ4b outn lop e2 gnd npn13G2 Nx=1                ; as XQ1a
 
 * lower pair a
 XMa1 e1 inp sa1 gnd sg13_lv_nmos w=240u l=0.5u ng=24 as=42p ad=40p ps=105u pd=99u  ; 120 um2 for 0.36 mV offset sigma, short for gm

@@ -80,7 +80,6 @@ def draw_cell(sheet):
     lower = mos_params("XMa1", UNITS)
     switch = mos_params("XSa")
     resistor = {"w": size("ssb_cell", "XRa1", "w"), "l": size("ssb_cell", "XRa1", "l")}
-    quad = {"Nx": int(size("ssb_cell", "XQ1", "Nx"))}
     unit = sheet.size("nmos", lower)
     tail_box = sheet.size("nmos", tail)
     unit_pitch = unit.width() + 600
@@ -205,35 +204,42 @@ def draw_cell(sheet):
         sheet.column(cell, "Metal1", x, source_y[source] - 200, bar_y, 400)
         sheet.via(cell, x, source_y[source], 1)
 
-    # switching quad, LO phases on the diagonals
+    # switching quads: each device is two instances, pair 1 in the upper row and
+    # pair 2 in the lower one, each row in common centroid (a b b a)
+    quad = {"Nx": int(size("ssb_cell", "XQ1a", "Nx"))}
     box = sheet.size("npn13G2", quad)
     gap = 2000
     column = box.width() + gap
-    quad_x = center - (2 * box.width() + gap) // 2 - box.left
+    rows = {"upper": ["XQ1a", "XQ2a", "XQ2b", "XQ1b"], "lower": ["XQ3a", "XQ4a", "XQ4b", "XQ3b"]}
+    quad_x = center - (4 * box.width() + 3 * gap) // 2 - box.left
     lower_y = tie_y + 1000 + 1500 + box.top
     upper_y = lower_y - 2 * box.bottom + gap
-    places = {"XQ1": (quad_x, upper_y, False), "XQ2": (quad_x + column, upper_y, False),
-              "XQ3": (quad_x, lower_y, True), "XQ4": (quad_x + column, lower_y, True)}
-    quads = {name: sheet.npn(cell, quad, x, y, flip) for name, (x, y, flip) in places.items()}
+    places = {}
+    for row, (y, flip) in (("upper", (upper_y, False)), ("lower", (lower_y, True))):
+        for n, name in enumerate(rows[row]):
+            places[name] = (quad_x + n * column, y, flip, n + (row == "lower"))
+    quads = {name: sheet.npn(cell, quad, x, y, flip) for name, (x, y, flip, _) in places.items()}
     middle = (upper_y + lower_y) // 2
     lo_y = {"lop": middle + 1100, "lon": middle - 1100}
+    right_end = max(device.box.right for device in quads.values())
     for net, y in lo_y.items():
-        sheet.track(cell, "Metal3", y, 0, quads["XQ2"].box.right, 600)
+        sheet.track(cell, "Metal3", y, 0, right_end, 600)
         sheet.pin(cell, "Metal3", 200, y, net)
     for name, device in quads.items():
         bar = device.base
-        x = bar.left + 400 if name in ("XQ1", "XQ4") else bar.right - 400
+        # the two devices of a column climb to their LO tracks on opposite sides
+        x = bar.left + 400 if places[name][3] % 2 == 0 else bar.right - 400
         y = lo_y[nets[name][1]]
         sheet.rect(cell, "Metal1", x - 200, min(y - 200, bar.center().y), x + 200, max(y + 200, bar.center().y))
         sheet.stack(cell, x, y, 1, 3)
 
     # emitters down to the lower pairs
-    for first, second in (("XQ1", "XQ2"), ("XQ3", "XQ4")):
-        a, b = quads[first].emitter, quads[second].emitter
+    for row in rows.values():
+        a, b = quads[row[0]].emitter, quads[row[-1]].emitter
         sheet.track(cell, "Metal2", a.center().y, a.right - 100, b.left + 100, 800)
-    middle_x = (quads["XQ1"].emitter.right + quads["XQ2"].emitter.left) // 2
+    middle_x = (quads["XQ2a"].emitter.right + quads["XQ2b"].emitter.left) // 2
     emitter_x = {"e1": middle_x - 1000, "e2": middle_x + 1000}
-    for net, name in (("e1", "XQ1"), ("e2", "XQ3")):
+    for net, name in (("e1", "XQ2a"), ("e2", "XQ4a")):
         x, y = emitter_x[net], quads[name].emitter.center().y
         sheet.stack(cell, x, y, 2, 4)
         sheet.column(cell, "Metal4", x, drain_y[net] - 300, y + 300, 600)
@@ -241,17 +247,22 @@ def draw_cell(sheet):
 
     # collectors up to the outputs
     # outputs 3 um apart, since their coupling loads the tank differentially
-    out_y = {"outp": quads["XQ1"].box.top + 1200, "outn": quads["XQ1"].box.top + 4200}
+    top = quads["XQ1a"].box.top
+    out_y = {"outp": top + 1200, "outn": top + 4200}
     # outputs run from the quad to the edge shared with the mirrored cell, and no further
     for net, y in out_y.items():
-        sheet.track(cell, "Metal3", y, quads["XQ1"].box.left, width, 600)
+        sheet.track(cell, "Metal3", y, quads["XQ1a"].box.left, width, 600)
         sheet.pin(cell, "Metal3", width - 200, y, net)
-    for upper, lower_name in (("XQ1", "XQ3"), ("XQ2", "XQ4")):
+    for upper, lower_name in zip(rows["upper"], rows["lower"]):
+        if nets[upper][0] != nets[lower_name][0]:
+            raise RuntimeError(f"{upper} and {lower_name} share a collector column but not a net")
         x = quads[upper].collector.center().x
         for name in (upper, lower_name):
-            sheet.stack(cell, x, quads[name].collector.center().y, 1, 4, columns=3)
+            # an Nx=1 collector bar lies closer to the emitter, so the stack sits 0.1 um away from it
+            bar, emitter = quads[name].collector.center().y, quads[name].emitter.center().y
+            sheet.stack(cell, x, bar + (100 if bar > emitter else -100), 1, 4, columns=3)
         y = out_y[nets[upper][0]]
-        sheet.pins.setdefault("ssb_cell_collectors", {})[nets[upper][0]] = x
+        sheet.pins.setdefault("ssb_cell_collectors", {}).setdefault(nets[upper][0], x)
         sheet.column(cell, "Metal4", x, quads[lower_name].collector.center().y - 300, y + 300, 800)
         sheet.via(cell, x, y, 3, columns=2)
     return cell
@@ -814,6 +825,16 @@ def interleave(signals, quiet):
     return order + quiet
 
 
+def bus_offsets(nets, lo_nets, pitch=1500, lo_pitch=6000):
+    """Bus positions from the block's edge, with LO buses kept wide of every neighbour."""
+    offsets, x = [], 0
+    for n, net in enumerate(nets):
+        if n:
+            x += lo_pitch if net in lo_nets or nets[n - 1] in lo_nets else pitch
+        offsets.append((net, x))
+    return offsets
+
+
 def bus_nets():
     """Left and right bus orders. Signals come in the same roles on both sides, so that the I and Q
     paths see mirror-image wiring; each side also carries the quiet nets its blocks use."""
@@ -866,8 +887,9 @@ def draw_core(sheet, ssb_cell, tank, lowpass, bias):
     right_edge = max(2 * width, bias_x + bias_box.right, 2 * width - filter_x - filter_box.left) + 1000
 
     left_nets, right_nets = bus_nets()
-    left = Buses(sheet, core, {net: left_edge - 1000 - 1500 * n for n, net in enumerate(left_nets)})
-    right = Buses(sheet, core, {net: right_edge + 1000 + 1500 * n for n, net in enumerate(right_nets)})
+    lo_nets = {hookup[name][port] for name in cells for port in ("lop", "lon")}
+    left = Buses(sheet, core, {net: left_edge - 1000 - offset for net, offset in bus_offsets(left_nets, lo_nets)})
+    right = Buses(sheet, core, {net: right_edge + 1000 + offset for net, offset in bus_offsets(right_nets, lo_nets)})
     for name, trans in cells.items():
         side, edge = (left, 0) if trans.disp.x == 0 else (right, 2 * width)
         sign = -1 if name.startswith("XCq") else 1
@@ -922,8 +944,10 @@ def draw_core(sheet, ssb_cell, tank, lowpass, bias):
                 labels.append((layer, edge.x + (-300 if side is right else 300), filter_y - y, net))
 
     # LO runs across the block, placed so that turning the core half a turn maps I onto Q
+    # The runs of one pair lie 7.5 um apart, because at 1.5 um the 720 um
+    # runs put 65 fF between i2p and i2n and cut the LO at the quad bases.
     lo = [hookup["XCii"]["lop"], hookup["XCii"]["lon"], hookup["XCqi"]["lop"], hookup["XCqi"]["lon"]]
-    for net, y in zip(lo, [-3000, -4500, 3000, 4500]):
+    for net, y in zip(lo, [-4500, -12000, 4500, 12000]):
         left.cross(net, y, right)
 
     # quiet buses run the full height on both sides, as shields of even length
