@@ -11,17 +11,26 @@
 .subckt ssb_cell outp outn lop lon inp inn sela selb vbn gnd
 
 * switching quad
-* Each device is two Nx=1 instances. The kit draws a 10% area mismatch for
-* each instance, and one Nx=2 instance left the f0/2 feedthrough at the tank
-* as high as -27.7 dBc over five samples.
-XQ1a outp lop e1 gnd npn13G2 Nx=1                ; 0.5 mA mean each, 1 mA peak near top fT
+* Each device is four Nx=1 instances. With one Nx=2 instance a device, at
+* 1 mA peak per emitter, the kit's 10% area mismatch for each instance left
+* the f0/2 feedthrough at the tanks as high as -27.7 dBc over five samples.
+* Four instances at half that current density gave -38 dBc at worst.
+XQ1a outp lop e1 gnd npn13G2 Nx=1                ; 0.25 mA mean each, 0.5 mA peak, below the fT peak
 XQ1b outp lop e1 gnd npn13G2 Nx=1                ; as XQ1a
+XQ1c outp lop e1 gnd npn13G2 Nx=1                ; as XQ1a
+XQ1d outp lop e1 gnd npn13G2 Nx=1                ; as XQ1a
 XQ2a outn lon e1 gnd npn13G2 Nx=1                ; as XQ1a
 XQ2b outn lon e1 gnd npn13G2 Nx=1                ; as XQ1a
+XQ2c outn lon e1 gnd npn13G2 Nx=1                ; as XQ1a
+XQ2d outn lon e1 gnd npn13G2 Nx=1                ; as XQ1a
 XQ3a outp lon e2 gnd npn13G2 Nx=1                ; as XQ1a
 XQ3b outp lon e2 gnd npn13G2 Nx=1                ; as XQ1a
+XQ3c outp lon e2 gnd npn13G2 Nx=1                ; as XQ1a
+XQ3d outp lon e2 gnd npn13G2 Nx=1                ; as XQ1a
 XQ4a outn lop e2 gnd npn13G2 Nx=1                ; as XQ1a
 XQ4b outn lop e2 gnd npn13G2 Nx=1                ; as XQ1a
+XQ4c outn lop e2 gnd npn13G2 Nx=1                ; as XQ1a
+XQ4d outn lop e2 gnd npn13G2 Nx=1                ; as XQ1a
 
 * lower pair a
 XMa1 e1 inp sa1 gnd sg13_lv_nmos w=240u l=0.5u ng=24 as=42p ad=40p ps=105u pd=99u  ; 120 um2 for 0.36 mV offset sigma, short for gm
@@ -196,10 +205,10 @@ XCqq tqp tqn i2p i2n q16fp q16fn sb  sbb vbn gnd ssb_cell
 * differential mode. A floating capacitor leaves a lightly damped common-mode
 * resonance near 13 GHz that the output emitter followers drive into
 * oscillation.
-XCtip tip gnd  cap_cmim w=29.8u l=29.8u            ; centred at code 3 with the 47 fF of drawn tank wiring
-XCtin tin gnd  cap_cmim w=29.8u l=29.8u            ; as XCtip
-XCtqp tqp gnd  cap_cmim w=29.8u l=29.8u            ; as XCtip
-XCtqn tqn gnd  cap_cmim w=29.8u l=29.8u            ; as XCtip
+XCtip tip gnd  cap_cmim w=28.8u l=28.8u            ; band centre near 3990 MHz at code 3 as drawn (AC probe)
+XCtin tin gnd  cap_cmim w=28.8u l=28.8u            ; as XCtip
+XCtqp tqp gnd  cap_cmim w=28.8u l=28.8u            ; as XCtip
+XCtqn tqn gnd  cap_cmim w=28.8u l=28.8u            ; as XCtip
 XRtip tip vcc  gnd rsil w=0.5u l=103u b=0          ; half of the shunt for loaded Q near 6
 XRtin tin vcc  gnd rsil w=0.5u l=103u b=0          ; as XRtip
 XRtqp tqp vcc  gnd rsil w=0.5u l=103u b=0          ; as XRtip

@@ -153,3 +153,61 @@ is ``bash .ci/run`` on a clean clone of commit 01114de, which took 1175 s.
 
 The spectrum run is over the aim of 240 s and the hop run over the aim of
 480 s when the machine is full, which stands in signoff/pending (cpu_time).
+
+5 Extracted core
+================
+
+Every bench simulates ssb_core as drawn. ``make layout`` draws the core,
+has ``signoff extract`` take Magic's netlist of it (capacitance only, with
+the LVS match), and layout/merge_fingers.py writes the netlist that the
+benches use, build/pex/ssb_core.spice. Both configurations name that file
+as the core's own extraction, and sign-off matches it to the schematic
+again before each run.
+
+Magic gives each gate finger of a MOS PCell a device of its own, 1306 in
+all. merge_fingers.py joins each set of parallel fingers (same model, gate,
+bulk, width, length and channel nets in either order) into one instance
+with m set to the count, 59 in all. The kit's model scales the currents,
+charges and mismatch of an instance by m as for separate fingers, and the
+junction areas are kept on the net where Magic found them. Every
+capacitor, resistor, HBT and MIM passes through unchanged.
+
+The table below compares the core bench at typical on both netlists, on
+the layout of commit 55c4151 (signoff sim, 2026-12-20, about seven runs
+sharing the cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Magic's netlist
+     - Merged fingers
+     - Schematic
+   * - channel 1 tank amplitude, I (mVppd)
+     - 342.33
+     - 342.33
+     - 289.15
+   * - image, worst of channels 1 and 3 (dBc)
+     - -45.205
+     - -45.205
+     - -54.072
+   * - channel 1 against 3 at the tanks (dB)
+     - 2.6035
+     - 2.6035
+     - 0.1817
+   * - gate amplitude, channel 3 (mVppd)
+     - 530.13
+     - 530.13
+     - 519.73
+   * - analysis time (s)
+     - 743.9
+     - 60.35
+     - 53.49
+
+The figures agree to the digits printed. The extracted tank nodes carry
+50.6 fF (tip, tqp) and 37.6 fF (tin, tqn) of wiring, including 4.8 fF
+between the two nodes of a tank, which detuned the tank by most of a trim
+step. The fixed tank capacitors were cut from 30.3 to 29.8 um on a side to
+take it back, which brought the core bench's balance at code 3 from 2.60
+to 1.22 dB before the new trim sweep.

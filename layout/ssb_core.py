@@ -204,14 +204,15 @@ def draw_cell(sheet):
         sheet.column(cell, "Metal1", x, source_y[source] - 200, bar_y, 400)
         sheet.via(cell, x, source_y[source], 1)
 
-    # switching quads: each device is two instances, pair 1 in the upper row and
-    # pair 2 in the lower one, each row in common centroid (a b b a)
+    # switching quads: each device is four instances, pair 1 in the upper row and
+    # pair 2 in the lower one, each row in common centroid (a b b a a b b a)
     quad = {"Nx": int(size("ssb_cell", "XQ1a", "Nx"))}
     box = sheet.size("npn13G2", quad)
     gap = 2000
     column = box.width() + gap
-    rows = {"upper": ["XQ1a", "XQ2a", "XQ2b", "XQ1b"], "lower": ["XQ3a", "XQ4a", "XQ4b", "XQ3b"]}
-    quad_x = center - (4 * box.width() + 3 * gap) // 2 - box.left
+    rows = {"upper": ["XQ1a", "XQ2a", "XQ2b", "XQ1b", "XQ1c", "XQ2c", "XQ2d", "XQ1d"],
+            "lower": ["XQ3a", "XQ4a", "XQ4b", "XQ3b", "XQ3c", "XQ4c", "XQ4d", "XQ3d"]}
+    quad_x = center - (8 * box.width() + 7 * gap) // 2 - box.left
     lower_y = tie_y + 1000 + 1500 + box.top
     upper_y = lower_y - 2 * box.bottom + gap
     places = {}
@@ -237,9 +238,9 @@ def draw_cell(sheet):
     for row in rows.values():
         a, b = quads[row[0]].emitter, quads[row[-1]].emitter
         sheet.track(cell, "Metal2", a.center().y, a.right - 100, b.left + 100, 800)
-    middle_x = (quads["XQ2a"].emitter.right + quads["XQ2b"].emitter.left) // 2
+    middle_x = (quads["XQ1b"].emitter.right + quads["XQ1c"].emitter.left) // 2
     emitter_x = {"e1": middle_x - 1000, "e2": middle_x + 1000}
-    for net, name in (("e1", "XQ2a"), ("e2", "XQ4a")):
+    for net, name in (("e1", "XQ1b"), ("e2", "XQ3b")):
         x, y = emitter_x[net], quads[name].emitter.center().y
         sheet.stack(cell, x, y, 2, 4)
         sheet.column(cell, "Metal4", x, drain_y[net] - 300, y + 300, 600)
