@@ -15,8 +15,9 @@ from the block benches in benches/block/, run with ``scripts/blocksim`` in
 the first cut and with ``signoff sim`` since.
 Whole-circuit figures come from ngspice runs of circuit/orphase.spice with
 the benches' harness at typical on 2026-12-19 and 2026-12-20, and sign-off
-figures from ``signoff run signoff/orphase.toml`` of the same days. No figure
-comes from a model or an extracted layout.
+figures from ``signoff run signoff/orphase.toml`` of the same days. Rows
+marked ssb_core layout come from the extracted core, the others from the
+schematic. No figure comes from a model.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +155,35 @@ comes from a model or an extracted layout.
      - Symmetric I and Q buses and mirrored I16 and Q16 devices: i16fp and
        q16fp now carry 283.5 and 281.4 fF, and the image is -45.7 dBc at
        typical (-43.3 dBc worst, slow_hot, signoff run).
+   * - ssb_core layout
+     - The core bench took 743.9 s at typical on Magic's netlist of the
+       drawn core against 53.5 s on the schematic.
+     - Magic gives every gate finger a device of its own (1306 MOS
+       devices), and each is a PSP instance.
+     - The benches simulate an own extraction with parallel fingers merged
+       into 59 instances with m (layout/merge_fingers.py): 60.4 s, with the
+       same figures to the digits printed.
+   * - ssb_core layout
+     - With the drawn core, channel 2 fell from 772 to 572 mVppd and its
+       I/Q phase error grew from 0.05 to 0.74 degrees (spectrum bench,
+       typical).
+     - The LO runs across the core lay 1.5 um apart for 720 um, which put
+       65 fF between i2p and i2n and 133 fF on each LO net.
+     - The runs of a pair lie 7.5 um apart and the LO buses 6 um from their
+       neighbours: 22 fF between the nets, 103 fF in all, and 661 mVppd
+       and 0.06 degrees on channel 2.
+   * - ssb_core
+     - With mismatch, the f0/2 feedthrough reached -23.9 dBc at the pins
+       (spectrum bench, typical, sample 4 of the drawn core) against the
+       specification's -25 dBc for spurs, and -25.6 dBc at the tanks in
+       the core bench.
+     - The quad HBTs, one Nx=2 instance a device with the kit's 10% area
+       draw for each instance. Without quad mismatch the same sample gave
+       -37.9 dBc or lower at the tanks, while the LO amplitude and source
+       resistance did not move it.
+     - Four Nx=1 instances a device at half the current density, in common
+       centroid: -38 dBc at worst over the five samples in a schematic
+       probe, against -27.7 with one instance and -31.7 with two.
    * - whole circuit
      - Spectrum runs with mismatch stopped with 'timestep too small' in an
        HBT of a diode stack at 100 uA.

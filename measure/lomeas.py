@@ -377,6 +377,45 @@ def settle_time(time, value, edge, stop, period_tol=0.02, amplitude_db=1.0):
     return max(0.0, last_bad_end - edge)
 
 
+def envelope(time, value, frequency, start, stop):
+    """(start, amplitude) of the tone at frequency in each whole period between two times."""
+    period = 1.0 / frequency
+    if start < time[0] or stop > time[-1] or stop - start < period:
+        raise MeasureError("the envelope span lies outside the record")
+    found = []
+    begin = start
+    while begin + period <= stop * (1.0 + 1e-12):
+        spectrum = Spectrum(time, value, begin, period)
+        found.append((begin, spectrum.magnitude(frequency)))
+        begin += period
+    return found
+
+
+def envelope_settle(time, value, frequency, start, reference, tolerance=0.02):
+    """Time at which the tone's amplitude enters, for good, a band about its value at reference.
+
+    The amplitude of each whole period from start is compared with that of
+    the period that begins at reference; the result is the end of the last
+    period before reference that lies outside the band (start if none does).
+    A record that is still outside the band in the period just before the
+    reference fails, because its settling cannot be told from drift.
+    """
+    period = 1.0 / frequency
+    final = Spectrum(time, value, reference, period).magnitude(frequency)
+    if final <= 0.0:
+        raise MeasureError("no tone in the reference period")
+    periods = envelope(time, value, frequency, start, reference)
+    if len(periods) < 2:
+        raise MeasureError("fewer than two periods before the reference")
+    settled = start
+    for begin, amplitude in periods:
+        if abs(amplitude / final - 1.0) > tolerance:
+            settled = begin + period
+    if settled >= periods[-1][0] + period - 1e-15:
+        raise MeasureError("the amplitude is still outside the band just before the reference")
+    return settled
+
+
 def select_channel(chan1, chan0):
     """Channel number that a select code asks for."""
     return {(0, 1): 1, (1, 1): 3}.get((chan1, chan0), 2)

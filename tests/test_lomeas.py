@@ -584,3 +584,61 @@ def test_trim_summary_best_code(tmp_path, balances, best):
 def test_trim_summary_missing_code_fails(tmp_path):
     trim_sweep(tmp_path, (0.7, 0.8, 0.9, 1.05, 1.2, 1.3, 1.4))
     assert summary(tmp_path).returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# Envelope settling (gate amplitude loop)
+# ----------------------------------------------------------------------------
+
+def envelope_record(amplitude, stop=40e-9, step=5e-12):
+    time = np.arange(0.0, stop + step / 2, step)
+    return time, amplitude(time) * np.sin(2 * math.pi * F16 * time)
+
+
+def test_envelope_reads_each_period():
+    time, value = envelope_record(lambda t: np.where(t < 10e-9, 0.1, 0.3))
+    found = lomeas.envelope(time, value, F16, 4e-9, 20e-9)
+    assert found[0][1] == pytest.approx(0.1, rel=1e-3)
+    assert found[-1][1] == pytest.approx(0.3, rel=1e-3)
+    assert len(found) == 7
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_envelope_settle_exponential(sign):
+    # 2% once 0.5*exp(-t/tau) < 0.02, at tau*ln(25) = 9.66 ns, from above or below
+    tau = 3e-9
+    time, value = envelope_record(lambda t: 0.26 * (1.0 + sign * 0.5 * np.exp(-t / tau)))
+    settle = lomeas.envelope_settle(time, value, F16, 2e-9, 30e-9)
+    assert 9.66e-9 < settle < 9.66e-9 + 1.0 / F16
+
+
+def test_envelope_settle_catches_late_ringing():
+    def amplitude(t):
+        ring = np.where((t > 15e-9) & (t < 17e-9), 0.05, 0.0)
+        return 0.26 * (1.0 + ring)
+    time, value = envelope_record(amplitude)
+    settle = lomeas.envelope_settle(time, value, F16, 2e-9, 30e-9)
+    assert 17e-9 < settle < 17e-9 + 1.0 / F16
+
+
+def test_envelope_settle_already_settled_gives_start():
+    time, value = envelope_record(lambda t: 0.26 + 0.0 * t)
+    assert lomeas.envelope_settle(time, value, F16, 2e-9, 30e-9) == pytest.approx(2e-9)
+
+
+def test_envelope_settle_drift_fails():
+    time, value = envelope_record(lambda t: 0.1 + 0.01 * t / 1e-9)
+    with pytest.raises(lomeas.MeasureError):
+        lomeas.envelope_settle(time, value, F16, 2e-9, 30e-9)
+
+
+def test_envelope_settle_outside_record_fails():
+    time, value = envelope_record(lambda t: 0.26 + 0.0 * t, stop=20e-9)
+    with pytest.raises(lomeas.MeasureError):
+        lomeas.envelope_settle(time, value, F16, 2e-9, 30e-9)
+
+
+def test_envelope_settle_dead_reference_fails():
+    time, value = envelope_record(lambda t: np.where(t < 25e-9, 0.26, 0.0))
+    with pytest.raises(lomeas.MeasureError):
+        lomeas.envelope_settle(time, value, F16, 2e-9, 30e-9)
