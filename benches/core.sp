@@ -92,6 +92,7 @@ CEqp   eqp 0 50f
 CEqn   eqn 0 50f
 
 .option method=gear reltol=1e-4 klu
+.option warn=1 maxwarns=1000000
 
 * ============================================================================
 * run

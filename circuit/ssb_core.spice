@@ -48,14 +48,21 @@ XMt  tail vbn gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=70p ad=68p ps=500u pd=4
 .subckt ssb_lowpass vcc gnd vbn ctl inp inn outp outn bias
 
 * limiter, pole 1 in its load
-XQlp  xn   inp  lim  gnd npn13G2 Nx=1             ; switches fully on the 0.4 to 0.5 Vppd follower swing
-XQln  xp   inn  lim  gnd npn13G2 Nx=1             ; as XQlp
+* The cascodes hold the off side's collector about one threshold under vcc.
+* On vcc it would sit two VBE over the tail, past the kit's 1.6 V VCE in the
+* cold. HBT cascodes would instead forward-bias a base-collector junction by
+* 0.5 V at slow_hot, where the load swings 0.9 V. The lv cascodes see no more
+* than that swing across their oxide, although their gates sit on vcc.
+XQlp   kn   inp  lim  gnd npn13G2 Nx=1            ; switches fully on the 0.4 to 0.5 Vppd follower swing
+XQln   kp   inn  lim  gnd npn13G2 Nx=1            ; as XQlp
+XMcasn xn   vcc  kn   gnd sg13_lv_nmos w=60u l=0.13u ng=12 as=11.2p ad=10.2p ps=66u pd=60u  ; 36 mV on at slow_hot, for a limiter VBC under 0.3 V
+XMcasp xp   vcc  kp   gnd sg13_lv_nmos w=60u l=0.13u ng=12 as=11.2p ad=10.2p ps=66u pd=60u  ; as XMcasn
 XMl   lim  vbn  gnd  gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, 0.4 mA, about fast_cold's need
 XMc   lim  ctl  lims gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; loop share
 XMk   lims vbn  gnd  gnd sg13_lv_nmos w=128u l=1u ng=32 as=43.5p ad=43.5p ps=278u pd=278u  ; 32 units, 0.8 mA cap
 XRlp  vcc  xp   gnd rsil w=1u l=85.7u b=0         ; 600 ohm
 XRln  vcc  xn   gnd rsil w=1u l=85.7u b=0         ; as XRlp
-XC1   xp   xn   cap_cmim w=6.6u l=6.6u            ; 65 fF differential
+XC1   xp   xn   cap_cmim w=5.6u l=5.6u            ; 47 fF differential, which with the cascode drains keeps pole 1 in place
 
 * pole 2
 XR2p  xp   n2p  gnd rsil w=0.5u l=42.9u b=0       ; 600 ohm
@@ -153,10 +160,14 @@ XPCqn i16cp q16fn cap_cmim w=30.8u l=30.8u       ; as XPCip
 * amplifier integrates on the gates of the limiters' loop share. XMk caps
 * that share, so that the loop cannot drive the limiters into saturation at
 * slow_hot, where the target lies close to the cap.
-XQd1 vcc  i16fp det  gnd npn13G2 Nx=1            ; peak detector, one a gate node
-XQd2 vcc  i16fn det  gnd npn13G2 Nx=1            ; as XQd1
-XQd3 vcc  q16fp det  gnd npn13G2 Nx=1            ; as XQd1
-XQd4 vcc  q16fn det  gnd npn13G2 Nx=1            ; as XQd1
+* The detectors and the replica take their collectors one diode under vcc
+* to keep VCE under the kit's 1.6 V in the cold. Both diodes carry 25 uA, so
+* the detectors and the replica keep equal VCE.
+XQd1 dcol i16fp det  gnd npn13G2 Nx=1            ; peak detector, one a gate node
+XQd2 dcol i16fn det  gnd npn13G2 Nx=1            ; as XQd1
+XQd3 dcol q16fp det  gnd npn13G2 Nx=1            ; as XQd1
+XQd4 dcol q16fn det  gnd npn13G2 Nx=1            ; as XQd1
+XQdc vcc  vcc  dcol gnd npn13G2 Nx=1             ; collector diode
 XCd  det  gnd  cap_cmim w=26u l=26u              ; 1 pF hold, 12 mV ripple at 2 GHz
 XRr  det  dref gnd rsil w=0.5u l=307u b=0        ; 4.3 kohm reference drop at 25 uA
 XMd  dref vbn  gnd gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one unit, 25 uA
@@ -165,7 +176,8 @@ XRc1 i16fp gcm gnd rsil w=0.5u l=200u b=0        ; 2.8 kohm common-mode sense
 XRc2 i16fn gcm gnd rsil w=0.5u l=200u b=0        ; as XRc1
 XRc3 q16fp gcm gnd rsil w=0.5u l=200u b=0        ; as XRc1
 XRc4 q16fn gcm gnd rsil w=0.5u l=200u b=0        ; as XRc1
-XQr  vcc  gcm  rep  gnd npn13G2 Nx=1             ; replica of one detector
+XQr  rcol gcm  rep  gnd npn13G2 Nx=1             ; replica of one detector
+XQrc vcc  vcc  rcol gnd npn13G2 Nx=1             ; as XQdc
 XMrp rep  vbn  gnd gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XMd
 
 XRot vcc  ot   gnd rsil w=0.5u l=214u b=0        ; 3 kohm, 200 to 500 uA of tail over corners

@@ -314,8 +314,16 @@ class Channel:
         for net, x, y in self.points:
             track = self.y(net)
             self.sheet.column(self.cell, "Metal3", x, min(y, track) - 200, max(y, track) + 200, 400)
-            self.sheet.via(self.cell, x, track, 2)
+            # a column beside a same-net via shares it through the bridge below
+            if not any(abs(x - other) < VIA_PITCH for other in spans.get(net, [])):
+                self.sheet.via(self.cell, x, track, 2)
             spans.setdefault(net, []).append(x)
+        # same-net columns closer than the Metal3 space are bridged where they run side by side
+        columns = [(net, x, min(y, self.y(net)) - 200, max(y, self.y(net)) + 200) for net, x, y in self.points]
+        for n, (net, x, low, high) in enumerate(columns):
+            for net2, x2, low2, high2 in columns[n + 1:]:
+                if net == net2 and 0 < abs(x - x2) < 610 and max(low, low2) < min(high, high2):
+                    self.sheet.rect(self.cell, "Metal3", min(x, x2), max(low, low2), max(x, x2), min(high, high2))
         for net, xs in self.extend.items():
             spans.setdefault(net, []).extend(xs)
         for net, xs in spans.items():

@@ -461,8 +461,12 @@ def lower_device(sheet, cell, kind, params, nodes, x, active_y, tie_y, choices):
         bar_y = device.active.bottom - 600
         pins = mos_points(sheet, cell, device, bar_y)
         # the bar runs on to the left, so that the source column rises clear of the drain track
-        bar = sheet.rect(cell, "Metal1", device.sources[0].left - 1500, bar_y - 150, device.sources[-1].right, bar_y + 150)
-        spots = [(x, bar_y) for x in range(bar.left + 200, device.drains[0].center().x - 800, 350)]
+        bar = sheet.rect(cell, "Metal1", device.sources[0].left - 2500, bar_y - 150, device.sources[-1].right, bar_y + 150)
+        # a via pad that half covers a source strip leaves a Metal1 notch under the 0.18 um space
+        strips = [strip.center().x for strip in device.sources]
+        near = list(range(device.sources[0].left - 1300, device.drains[0].center().x - 800, 350))
+        far = list(range(device.sources[0].left - 1650, bar.left + 100, -350))
+        spots = [(x, bar_y) for x in near + far if not any(115 < abs(x - strip) < 455 for strip in strips)]
         choices.append((source, spots, lambda x, y: sheet.stack(cell, x, y, 1, 3)))
     extra = 0
     if kind.startswith("pmos"):
@@ -488,8 +492,8 @@ def lower_device(sheet, cell, kind, params, nodes, x, active_y, tie_y, choices):
 # One MOS row under a channel and one row of bipolars, resistors and caps
 # over it. The n half mirrors the p half about the middle.
 
-LOWPASS_ORDER = ["XCa", "XRb", "XQf", "XRf", "XR3", "XR2", "XRl", "XQl"]
-LOWPASS_NETS = ["inp", "inn", "lim", "ctl", "vbn", "xp", "xn", "n2p", "n2n", "n3p", "n3n",
+LOWPASS_ORDER = ["XCa", "XRb", "XQf", "XRf", "XR3", "XR2", "XRl", "XQl", "XMcas"]
+LOWPASS_NETS = ["inp", "inn", "lim", "ctl", "vbn", "kp", "kn", "xp", "xn", "n2p", "n2n", "n3p", "n3n",
                 "efp", "efn", "sfp", "sfn", "outp", "outn", "bias", "vcc"]
 
 

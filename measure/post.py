@@ -179,6 +179,22 @@ def core(folder):
     balance = lomeas.balance_db(amplitudes, ("tank_i", "tank_q"))
     if balance is not None:
         figures["balance_db"] = balance
+
+    # safe-operating-area warnings in operation, and the devices named
+    operating_from = min(start for _, start in found)
+    powerup, operating = soa_warnings(folder, operating_from)
+    figures["soa_powerup_warnings"] = powerup
+    figures["soa_warnings"] = operating
+    devices = {}
+    with open(os.path.join(folder, "run.log")) as handle:
+        for line in handle:
+            named = re.search(r"Instance:\s*(\S+).*\bTime:\s*(\S+)", line)
+            if "has exceeded" not in line or not named or float(named.group(2)) < operating_from:
+                continue
+            device = re.sub(r"^[a-z]\.|\.[a-z]npn13g2$", "", named.group(1).lower())
+            device = "soa_" + re.sub(r"[^a-z0-9]+", "_", device)
+            devices[device] = devices.get(device, 0) + 1
+    figures.update(sorted(devices.items()))
     return figures
 
 

@@ -19,6 +19,7 @@ from test_lomeas import time_axis  # noqa: E402
 POST = os.path.join(ROOT, "measure", "post.py")
 STARTS = {"ch1": 1.0 * T_REP, "ch3": 2.5 * T_REP}
 COLUMNS = ("tank_i", "tank_q", "gate_i", "gate_q", "pair_diff", "pair_sum")
+DECK = "core bench\n.option method=gear reltol=1e-4 klu\n.option warn=1 maxwarns=1000000\n.end\n"
 
 
 # ----------------------------------------------------------------------------
@@ -79,6 +80,8 @@ def write_run(folder, table, windows=STARTS):
     with open(folder / "marks.txt", "w") as handle:
         for channel, start in windows.items():
             handle.write(f"window {channel} {start:.12e}\n")
+    (folder / "run.sp").write_text(DECK)
+    (folder / "run.log").write_text("Total analysis time (seconds) = 1.5\n")
 
 
 def post(folder):
@@ -184,6 +187,53 @@ def test_garbled_table_fails(tmp_path):
     with open(tmp_path / "core.txt", "a") as handle:
         handle.write("4.1e-8 0.1 nan 0.2\n")
     assert post(tmp_path).returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# Safe-operating-area warnings
+# ----------------------------------------------------------------------------
+
+def warning(instance, time):
+    return (f"Instance: q.{instance}.qnpn13g2 Model: {instance}:npn13g2_nx_vbic "
+            f"Time: {time:.4e} |Vce|=1.71 has exceeded Vce_max=1.6\n")
+
+
+def test_soa_warnings_counted_by_device(tmp_path):
+    write_run(tmp_path, core_table({}))
+    found = figures(tmp_path)
+    assert found["soa_warnings"] == 0
+    assert found["soa_powerup_warnings"] == 0
+    assert not [name for name in found if name.startswith("soa_x")]
+
+    # two in power-up, three in operation (ch1 starts the first window)
+    early, late = 0.5 * STARTS["ch1"], STARTS["ch1"] + 1e-10
+    log = (2 * warning("xcore.xqr", early) + 2 * warning("xcore.xfi.xqlp", late)
+           + warning("xcore.xqd3", late) + "Total analysis time (seconds) = 1.5\n")
+    (tmp_path / "run.log").write_text(log)
+    found = figures(tmp_path)
+    assert found["soa_powerup_warnings"] == 2
+    assert found["soa_warnings"] == 3
+    assert found["soa_xcore_xfi_xqlp"] == 2
+    assert found["soa_xcore_xqd3"] == 1
+    assert "soa_xcore_xqr" not in found
+
+
+@pytest.mark.parametrize("deck, log", [
+    ("core bench\n.option method=gear reltol=1e-4 klu\n.end\n", None),
+    (None, warning("xcore.xqr", 3e-8).replace("Time: 3.0000e-08 ", "")),
+    (None, ""),
+], ids=["no option", "no time", "no log"])
+def test_soa_bad_input_fails(tmp_path, deck, log):
+    write_run(tmp_path, core_table({}))
+    if deck is not None:
+        (tmp_path / "run.sp").write_text(deck)
+    if log == "":
+        (tmp_path / "run.log").unlink()
+    elif log is not None:
+        (tmp_path / "run.log").write_text(log)
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
 
 
 def test_window_outside_record_fails(tmp_path):
