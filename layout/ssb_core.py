@@ -263,7 +263,7 @@ def draw_cell(sheet):
             bar, emitter = quads[name].collector.center().y, quads[name].emitter.center().y
             sheet.stack(cell, x, bar + (100 if bar > emitter else -100), 1, 4, columns=3)
         y = out_y[nets[upper][0]]
-        sheet.pins.setdefault("ssb_cell_collectors", {}).setdefault(nets[upper][0], x)
+        sheet.pins.setdefault("ssb_cell_collectors", {}).setdefault(nets[upper][0], []).append(x)
         sheet.column(cell, "Metal4", x, quads[lower_name].collector.center().y - 300, y + 300, 800)
         sheet.via(cell, x, y, 3, columns=2)
     return cell
@@ -905,7 +905,7 @@ def draw_core(sheet, ssb_cell, tank, lowpass, bias):
             side.tap(net, layer, sign * y, edge)
 
     # tanks above the I mixer and below the Q mixer
-    collectors = {net: [x, 2 * width - x] for net, x in sheet.pins["ssb_cell_collectors"].items()}
+    collectors = {net: xs + [2 * width - x for x in xs] for net, xs in sheet.pins["ssb_cell_collectors"].items()}
     tank_pins = sheet.pins["ssb_tank"]
     for sign in (1, -1):
         trans = pya.Trans(0, sign * tank_y) * (pya.Trans.M0 if sign < 0 else pya.Trans.R0)
@@ -914,7 +914,7 @@ def draw_core(sheet, ssb_cell, tank, lowpass, bias):
             x, y = sheet.pins["ssb_tank_nodes"][side]
             track_y = pins[port][1]
             # land on the collector column of the same net where they would nearly touch
-            near = [other for other in collectors[port] if abs(other - x) < 3000]
+            near = sorted((other for other in collectors[port] if abs(other - x) < 3000), key=lambda other: abs(other - x))
             column_x = near[0] if near else x
             sheet.column(core, "Metal4", column_x, sign * (track_y - 300), sign * (tank_y + y + 300), 1000)
             sheet.track(core, "Metal4", sign * (tank_y + y), min(x, column_x) - 500, max(x, column_x) + 500, 1000)
