@@ -49,15 +49,22 @@ XRpd out gnd gnd rsil w=0.5u l={rlen} b=0                      ; rsil pull-down,
 * ----------------------------------------------------------------------------
 * f0/2 LO buffer
 * ----------------------------------------------------------------------------
-.subckt lobuf vcc gnd vbn inp inn outp outn
+* The pair's emitters sit two VBE under vcc. Without the cascode the off
+* side takes all of it as VCE (1.86 V at slow_cold, over the kit's 1.6 V),
+* so the cascode is added and each device takes about one VBE.
+.subckt lobuf vcc gnd vbn vcb inp inn outp outn
 XRp    vcc outp gnd rsil w=1u l=21.2u b=0                      ; 156 ohm, low bandwidth loss into five bases
 XRn    vcc outn gnd rsil w=1u l=21.2u b=0                      ; 156 ohm, low bandwidth loss into five bases
-XQp1   outn inp emit gnd npn13G2 Nx=1                          ; 0.6 mA each at full switching
-XQp2   outn inp emit gnd npn13G2 Nx=1                          ; 0.6 mA each at full switching
-XQn1   outp inn emit gnd npn13G2 Nx=1                          ; 0.6 mA each at full switching
-XQn2   outp inn emit gnd npn13G2 Nx=1                          ; 0.6 mA each at full switching
-XMtail emit vbn gnd gnd sg13_lv_nmos w=192u l=1u ng=48
-+      as=65.3p ad=65.3p ps=417u pd=417u                       ; 48 units, 1.2 mA
+XQcp1  outn vcb cn gnd npn13G2 Nx=1                            ; cascode, 0.6 mA each at full switching
+XQcp2  outn vcb cn gnd npn13G2 Nx=1                            ; cascode, 0.6 mA each at full switching
+XQcn1  outp vcb cp gnd npn13G2 Nx=1                            ; cascode, 0.6 mA each at full switching
+XQcn2  outp vcb cp gnd npn13G2 Nx=1                            ; cascode, 0.6 mA each at full switching
+XQp1   cn inp emit gnd npn13G2 Nx=1                            ; 0.6 mA each at full switching
+XQp2   cn inp emit gnd npn13G2 Nx=1                            ; 0.6 mA each at full switching
+XQn1   cp inn emit gnd npn13G2 Nx=1                            ; 0.6 mA each at full switching
+XQn2   cp inn emit gnd npn13G2 Nx=1                            ; 0.6 mA each at full switching
+XMtail emit vbn gnd gnd sg13_lv_nmos w=196u l=1u ng=49
++      as=66.6p ad=66.6p ps=425u pd=425u                       ; 49 units, 1.23 mA, one more for the overshoot lost to the cascode
 .ends lobuf
 
 * ----------------------------------------------------------------------------
@@ -69,18 +76,21 @@ XMtail emit vbn gnd gnd sg13_lv_nmos w=192u l=1u ng=48
 XCvbn  vbn gnd cap_cmim w=18u l=18u                            ; 0.5 pF
 
 * clock receiver
-* The termination returns to vterm, one latch half-swing below vcc, so the
-* first clock followers sit at the same level as every later one.
+* The termination returns to vterm, near one latch half-swing below vcc, so
+* the first clock followers sit close to the level of every later one. The
+* drop is the followers' own collector current in XRvt, and it holds 115 to
+* 137 mV over the corners while the half-swing spans 85 to 185 mV.
+* XRvt is kept low because it alone charges the coupling capacitors at
+* power-up. With 1.25 kohm the receiver lagged the supply ramp by 1.9 V, and
+* the followers and the stage 1 clock pairs saw up to 2.5 V of VCE.
 XCinp  rxp clkp cap_cmim w=36u l=36u                           ; 1.9 pF, 10 ohm at f0
 XCinn  rxn clkn cap_cmim w=36u l=36u                           ; 1.9 pF, 10 ohm at f0
 XRtp   rxp vterm gnd rsil w=2u l=13.1u b=0                     ; 50 ohm termination
 XRtn   rxn vterm gnd rsil w=2u l=13.1u b=0                     ; 50 ohm termination
-XRvt   vcc vterm gnd rsil w=0.5u l=89.8u b=0                   ; 1.25 kohm, 125 mV at 100 uA
-XMvt   vterm vbn gnd gnd sg13_lv_nmos w=16u l=1u ng=4
-+      as=5.44p ad=5.44p ps=34.7u pd=34.7u                     ; four units, 100 uA
-XCvt   vterm vcc cap_cmim w=20u l=20u                          ; 0.6 pF, vterm follows vcc ripple
-Xrxfp  vcc gnd rxp ck1p follower rlen=155u                     ; 2.1 kohm, 0.7 mA
-Xrxfn  vcc gnd rxn ck1n follower rlen=155u                     ; 2.1 kohm, 0.7 mA
+XRvt   vcc vterm gnd rsil w=2u l=24.5u b=0                     ; 89 ohm, carries both followers' 1.4 mA
+XCvt   vterm vcc cap_cmim w=36u l=36u                          ; 1.9 pF, vterm follows vcc ripple
+Xrxfp  vterm gnd rxp ck1p follower rlen=155u                   ; 2.1 kohm, 0.7 mA
+Xrxfn  vterm gnd rxn ck1n follower rlen=155u                   ; 2.1 kohm, 0.7 mA
 Cwck1p ck1p gnd 10f                                            ; estimated wire load
 Cwck1n ck1n gnd 10f                                            ; estimated wire load
 
@@ -101,9 +111,21 @@ Cwem1n em1n gnd 10f                                            ; estimated wire 
 Cwes1p es1p gnd 10f                                            ; estimated wire load
 Cwes1n es1n gnd 10f                                            ; estimated wire load
 
+* LO buffer cascode base
+* The pair's base-collector junction is forward-biased by about the drop
+* plus 80 mV, the cascode's by the output swing less the drop. A 65 mV drop
+* keeps both under 0.3 V at slow_hot.
+XRcb   vcc vcb gnd rsil w=0.5u l=46.4u b=0                     ; 650 ohm, 65 mV at 100 uA
+XQcb1  vcb vcb cb1 gnd npn13G2 Nx=1                            ; keeps the sink VDS low
+XQcb2  cb1 cb1 cb2 gnd npn13G2 Nx=1                            ; keeps the sink VDS low
+XMcb   cb2 vbn gnd gnd sg13_lv_nmos w=16u l=1u ng=4
++      as=5.44p ad=5.44p ps=34.7u pd=34.7u                     ; four units, 100 uA
+XCcb   vcb vcc cap_cmim w=18u l=18u                            ; 0.5 pF, vcb follows vcc
+Cwvcb  vcb gnd 10f                                             ; estimated wire load, route to both buffers
+
 * LO buffers
-XloI   vcc gnd vbn em1p em1n i2p i2n lobuf                       ; drives four quad bases and a mux follower
-XloQ   vcc gnd vbn es1p es1n q2p q2n lobuf                       ; drives four quad bases and a mux follower
+XloI   vcc gnd vbn vcb em1p em1n i2p i2n lobuf                   ; drives four quad bases and a mux follower
+XloQ   vcc gnd vbn vcb es1p es1n q2p q2n lobuf                   ; drives four quad bases and a mux follower
 Cwi2p  i2p gnd 20f                                             ; estimated wire load, route to mixers
 Cwi2n  i2n gnd 20f                                             ; estimated wire load, route to mixers
 Cwq2p  q2p gnd 20f                                             ; estimated wire load, route to mixers

@@ -80,7 +80,7 @@ XlimitQ   vload q16p q16n limitin
 XconvI    vload i16p i16n convin
 XconvQ    vload q16p q16n convin
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 warn=1 maxwarns=1000000
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -91,6 +91,8 @@ XconvQ    vload q16p q16n convin
 * vdd + 50 mV gives the delay sensitivity of the f0/2 path.
 .control
 save v(i2p) v(i2n) v(q2p) v(q2n) v(i16p) v(i16n) v(q16p) v(q16n) v(clkp) v(clkn) i(vicc) v(vbn) v(vcc)
+save v(xdut.em1p) v(xdut.em1n) v(xdut.es1p) v(xdut.es1n) v(xdut.xloi.emit) v(xdut.xloq.emit) v(xdut.vcb)
+save v(xdut.xloi.cn) v(xdut.xloi.cp) v(xdut.xloq.cn) v(xdut.xloq.cp) v(xdut.rxp) v(xdut.rxn) v(xdut.vterm)
 tran 1p 30.2n 0 2p uic
 
 let tclk = 1/7987.2e6
@@ -155,6 +157,28 @@ repeat 2
   let k = k + 1
 end
 
+* I2 and Q2 rising edges, 20 to 80% of the swing
+let rise_i2 = 0
+let rise_q2 = 0
+let i2_20 = -0.3*i2_pp
+let i2_80 = 0.3*i2_pp
+let q2_20 = -0.3*q2_pp
+let q2_80 = 0.3*q2_pp
+let k = 1
+repeat 4
+  let t20 = 0
+  let t80 = 0
+  meas tran t20 when i2=$&i2_20 rise=$&k from=$&tstart
+  meas tran t80 when i2=$&i2_80 rise=1 from=$&t20
+  let rise_i2 = rise_i2 + t80 - t20
+  let t20 = 0
+  let t80 = 0
+  meas tran t20 when q2=$&q2_20 rise=$&k from=$&tstart
+  meas tran t80 when q2=$&q2_80 rise=1 from=$&t20
+  let rise_q2 = rise_q2 + t80 - t20
+  let k = k + 1
+end
+
 let clk_mvppd = clk_pp*1000
 let i2_mvppd = i2_pp*1000
 let q2_mvppd = q2_pp*1000
@@ -169,6 +193,8 @@ let f16_mhz = 2/(td - tc)/1e6
 let quad2_err_deg = lag2/16/t2*360 - 90
 let quad16_err_deg = lag16/2/t16*360 - 90
 let icc_ma = icc*1000
+let i2_rise_ps = rise_i2/4*1e12
+let q2_rise_ps = rise_q2/4*1e12
 meas tran vbn_start find v(vbn) at=$&tstart
 meas tran vbn_end find v(vbn) at=$&tstop
 echo "clk_mvppd = $&clk_mvppd"
@@ -185,8 +211,75 @@ echo "f16_mhz = $&f16_mhz"
 echo "quad2_err_deg = $&quad2_err_deg"
 echo "quad16_err_deg = $&quad16_err_deg"
 echo "icc_ma = $&icc_ma"
+echo "i2_rise_ps = $&i2_rise_ps"
+echo "q2_rise_ps = $&q2_rise_ps"
 echo "vbn_start_v = $&vbn_start"
 echo "vbn_end_v = $&vbn_end"
+
+* LO buffer headroom, in the window and during power-up
+* Each maximum starts at 99 V, so a failed measure shows in the figure.
+let vce_pair_ip = v(xdut.xloi.cn) - v(xdut.xloi.emit)
+let vce_pair_in = v(xdut.xloi.cp) - v(xdut.xloi.emit)
+let vce_pair_qp = v(xdut.xloq.cn) - v(xdut.xloq.emit)
+let vce_pair_qn = v(xdut.xloq.cp) - v(xdut.xloq.emit)
+let vce_cas_ip = v(i2n) - v(xdut.xloi.cn)
+let vce_cas_in = v(i2p) - v(xdut.xloi.cp)
+let vce_cas_qp = v(q2n) - v(xdut.xloq.cn)
+let vce_cas_qn = v(q2p) - v(xdut.xloq.cp)
+let vbc_pair_ip = v(xdut.em1p) - v(xdut.xloi.cn)
+let vbc_pair_in = v(xdut.em1n) - v(xdut.xloi.cp)
+let vbc_pair_qp = v(xdut.es1p) - v(xdut.xloq.cn)
+let vbc_pair_qn = v(xdut.es1n) - v(xdut.xloq.cp)
+let vbc_cas_ip = v(xdut.vcb) - v(i2n)
+let vbc_cas_in = v(xdut.vcb) - v(i2p)
+let vbc_cas_qp = v(xdut.vcb) - v(q2n)
+let vbc_cas_qn = v(xdut.vcb) - v(q2p)
+let lobuf_vce_max_v = 0
+let lobuf_vbc_max_v = -10
+let lobuf_vce_powerup_v = 0
+foreach device pair_ip pair_in pair_qp pair_qn cas_ip cas_in cas_qp cas_qn
+  let vce_run = 99
+  let vce_all = 99
+  let vbc_run = 99
+  meas tran vce_run max vce_$device from=$&tstart to=$&tstop
+  meas tran vce_all max vce_$device from=0 to=$&tstart
+  meas tran vbc_run max vbc_$device from=$&tstart to=$&tstop
+  if vce_run > lobuf_vce_max_v
+    let lobuf_vce_max_v = vce_run
+  end
+  if vce_all > lobuf_vce_powerup_v
+    let lobuf_vce_powerup_v = vce_all
+  end
+  if vbc_run > lobuf_vbc_max_v
+    let lobuf_vbc_max_v = vbc_run
+  end
+end
+echo "lobuf_vce_max_v = $&lobuf_vce_max_v"
+echo "lobuf_vbc_max_v = $&lobuf_vbc_max_v"
+echo "lobuf_vce_powerup_v = $&lobuf_vce_powerup_v"
+
+* receiver followers, collectors on vterm
+let vbc_rxp = v(xdut.rxp) - v(xdut.vterm)
+let vbc_rxn = v(xdut.rxn) - v(xdut.vterm)
+let rxp_vbc_max = 99
+let rxn_vbc_max = 99
+meas tran rxp_vbc_max max vbc_rxp from=$&tstart to=$&tstop
+meas tran rxn_vbc_max max vbc_rxn from=$&tstart to=$&tstop
+let rx_vbc_max_v = rxp_vbc_max
+if rxn_vbc_max > rx_vbc_max_v
+  let rx_vbc_max_v = rxn_vbc_max
+end
+echo "rx_vbc_max_v = $&rx_vbc_max_v"
+let vterm_below_vcc = v(vcc) - v(xdut.vterm)
+let vterm_drop = 99
+meas tran vterm_drop avg vterm_below_vcc from=$&tstart to=$&tstop
+let vterm_drop_mv = vterm_drop*1000
+echo "vterm_drop_mv = $&vterm_drop_mv"
+
+* SOA warnings of the block so far, split at the window start
+* The count reads this run's log (run.log under signoff). The bench's own
+* loads sit on the full vload and are left out.
+shell python3 -c "times=[float(line.split('Time:')[1].split()[0]) for line in open('run.log') if 'has exceeded' in line and 'xdut.' in line]; print(); print('soa_powerup_warnings', chr(61), sum(t < $&tstart for t in times)); print('soa_warnings', chr(61), sum(t >= $&tstart for t in times))"
 
 * supply step
 alterparam dvcc = 0.05
