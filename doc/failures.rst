@@ -125,14 +125,34 @@ schematic. No figure comes from a model.
      - The cascode's gate drive left the follower's collector under its base.
      - Not used; the diode above was kept.
    * - divchain
-     - In operation the spectrum run is clean, but during the supply ramp
-       and until the tail line is up some 25,000 SOA warnings are printed in
-       the first 8 ns at typical, from the clock receiver followers, the
-       stage 1 clock pairs and the LO buffers.
-     - With their tails still off, the CML HBTs see nearly the whole supply
-       from collector to emitter.
-     - Open. The soa row judges the run from the first window on, and the
-       power-up count is printed as soa_powerup_warnings.
+     - During the supply ramp the clock receiver followers and the stage 1
+       clock pairs reached 2.6 and 2.15 V of VCE in the first 6 to 13 ns
+       (divchain bench, 46,104 to 106,916 warnings before 22 ns).
+     - The 1.9 pF coupling capacitors charged through 1.25 kohm, so the
+       receiver node lagged vcc by 1.9 V at 2 ns and had not settled by
+       22 ns.
+     - The followers' collectors sit on vterm, whose 89 ohm resistor carries
+       their own 1.4 mA, the sink is gone and XCvt is 1.9 pF. No warning is
+       left in the divchain bench at any corner.
+   * - divchain
+     - In operation the LO buffer pairs reached 1.74 to 1.86 V of VCE
+       (divchain bench).
+     - The pair's emitters sit two VBE under vcc, and the off collector
+       rests at vcc.
+     - An HBT cascode with its base 65 mV under vcc (150 mV gave 0.39 V of
+       forward VBC on the pair at slow_hot) and a 49-unit tail: 0.90 to
+       1.01 V of VCE.
+   * - ssb_core
+     - In operation the f0/16 limiters reached 1.87 V of VCE and the
+       amplitude-loop detectors and replica 1.76 V (core bench, slow_cold;
+       1007 to 34,749 warnings from 26 ns on).
+     - Their collectors rest at vcc, two VBE over their emitters.
+     - An HBT cascode left a forward VBC of 0.5 V on both devices at
+       slow_hot, and an sg13_hv_nmos cascode 0.67 V on the limiter. An
+       sg13_lv_nmos cascode with its gate on vcc (VGS 1.0 V, VGD at most
+       0.92 V) holds the limiter at 1.36 V, and diodes in the detector and
+       replica collectors hold them under 1.0 V. No warning is left in the
+       core bench at any corner.
    * - ssb_core
      - A gate amplitude loop with the ladder moved up to 700 MHz pushed the
        5491.2 MHz product on channel 1 to -25.0 dBc at fast_cold (core
