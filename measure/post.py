@@ -109,6 +109,9 @@ def hop(folder):
     return figures
 
 
+GATE_SETTLE_FROM = 2.0e-9
+
+
 def core(folder):
     """Tank, gate and lower-pair figures of the core bench.
 
@@ -176,6 +179,14 @@ def core(folder):
 
     for name, values in worst.items():
         figures[name] = min(values) if name.endswith("mvppd") else max(values)
+
+    # gate amplitude loop: from the end of the supply ramp to 2% of its
+    # value at the first window, on both gate paths
+    first = min(start for _, start in found)
+    figures["gate_settle_ns"] = 1e9 * max(
+        lomeas.envelope_settle(time, lomeas.column(table, path), lomeas.F16, GATE_SETTLE_FROM, first)
+        for path in ("gate_i", "gate_q"))
+
     balance = lomeas.balance_db(amplitudes, ("tank_i", "tank_q"))
     if balance is not None:
         figures["balance_db"] = balance

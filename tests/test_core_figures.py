@@ -17,7 +17,7 @@ from lomeas import CARRIER, F2, F16, T_REP  # noqa: E402
 from test_lomeas import time_axis  # noqa: E402
 
 POST = os.path.join(ROOT, "measure", "post.py")
-STARTS = {"ch1": 1.0 * T_REP, "ch3": 2.5 * T_REP}
+STARTS = {"ch1": 3.0 * T_REP, "ch3": 4.5 * T_REP}
 COLUMNS = ("tank_i", "tank_q", "gate_i", "gate_q", "pair_diff", "pair_sum")
 DECK = "core bench\n.option method=gear reltol=1e-4 klu\n.option warn=1 maxwarns=1000000\n.end\n"
 
@@ -58,16 +58,26 @@ def channel_signals(time, channel, tank=0.15, image_db=-45.0, third_db=-35.0,
     return dict(zip(COLUMNS, (tank_i, tank_q, gate_i, gate_q, pair_diff, pair_sum)))
 
 
-def core_table(settings):
-    """Channels 1 and 3 back to back; settings maps a channel to its keywords."""
-    time = time_axis(4.0 * T_REP, seed=3)
+def core_table(settings, gate_envelope=None):
+    """Channels 1 and 3 back to back; settings maps a channel to its keywords.
+
+    The gates run from the start of the record, with the first channel's
+    amplitude times gate_envelope(time) before its window, as the loop sets it.
+    """
+    time = time_axis(6.0 * T_REP, seed=3)
     table = {"time": time}
     table.update({name: np.zeros_like(time) for name in COLUMNS})
+    first = min(STARTS.values())
     for channel, start in STARTS.items():
         inside = (time >= start - 0.2 * T_REP) & (time <= start + 1.2 * T_REP)
         signals = channel_signals(time, channel, **settings.get(channel, {}))
         for name in COLUMNS:
-            table[name] = np.where(inside, signals[name], table[name])
+            span = inside
+            if name.startswith("gate") and start == first:
+                span = time <= start + 1.2 * T_REP
+                if gate_envelope is not None:
+                    signals[name] = signals[name] * np.where(time < start, gate_envelope(time), 1.0)
+            table[name] = np.where(span, signals[name], table[name])
     return table
 
 
@@ -132,6 +142,24 @@ def test_gate_quadrature_error_has_its_sign(tmp_path, lag, error):
     assert found["ch1_gate_phase_error_deg"] == pytest.approx(error, abs=0.01)
     assert found["ch3_gate_phase_error_deg"] == pytest.approx(0.0, abs=0.01)
     assert found["gate_phase_error_deg"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_gate_settling_time(tmp_path, sign):
+    # 0.3*exp(-t/2 ns) averages 2.6% over the period from 4.003 ns and 0.94%
+    # over the next, so the gates settle at the end of that period, 6.006 ns
+    tau = 2.0e-9
+    write_run(tmp_path, core_table({}, lambda t: 1.0 + sign * 0.3 * np.exp(-t / tau)))
+    found = figures(tmp_path)
+    assert found["gate_settle_ns"] == pytest.approx(2.0 + 2e9 / F16, abs=1e-3)
+
+
+def test_gate_still_moving_before_the_window_fails(tmp_path):
+    # the period that ends at the window is 10% low, so nothing tells settling from drift
+    write_run(tmp_path, core_table({}, lambda t: np.where(t > 2.0e-9, 0.9, 1.0)))
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "band" in result.stderr
 
 
 # ----------------------------------------------------------------------------
@@ -237,5 +265,5 @@ def test_soa_bad_input_fails(tmp_path, deck, log):
 
 
 def test_window_outside_record_fails(tmp_path):
-    write_run(tmp_path, core_table({}), windows={"ch1": STARTS["ch1"], "ch3": 3.5 * T_REP})
+    write_run(tmp_path, core_table({}), windows={"ch1": STARTS["ch1"], "ch3": 5.5 * T_REP})
     assert post(tmp_path).returncode != 0
