@@ -52,7 +52,7 @@ XQlp  xn   inp  lim  gnd npn13G2 Nx=1             ; switches fully on the 0.4 to
 XQln  xp   inn  lim  gnd npn13G2 Nx=1             ; as XQlp
 XMl   lim  vbn  gnd  gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, 0.4 mA, about fast_cold's need
 XMc   lim  ctl  lims gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; loop share
-XMk   lims vbn  gnd  gnd sg13_lv_nmos w=128u l=1u ng=32 as=43.5p ad=43.5p ps=278u pd=278u  ; 32 units, 0.8 mA cap
+XMk   lims vbn  gnd  gnd sg13_lv_nmos w=192u l=1u ng=48 as=65.3p ad=65.3p ps=417u pd=417u  ; 48 units, 1.2 mA cap
 XRlp  vcc  xp   gnd rsil w=1u l=85.7u b=0         ; 600 ohm
 XRln  vcc  xn   gnd rsil w=1u l=85.7u b=0         ; as XRlp
 XC1   xp   xn   cap_cmim w=6.6u l=6.6u            ; 65 fF differential
@@ -153,6 +153,14 @@ XPCqn i16cp q16fn cap_cmim w=30.8u l=30.8u       ; as XPCip
 * amplifier integrates on the gates of the limiters' loop share. XMk caps
 * that share, so that the loop cannot drive the limiters into saturation at
 * slow_hot, where the target lies close to the cap.
+* The replica carries the detector's hold capacitance, so that both slew
+* alike while the gate common mode settles after power-up. Without it the
+* detector reads low during the drift and the amplitude creeps for 20 ns.
+* XRm gives XPb part of the lag that XRr gives XPa, for the same reason. Its
+* full value would slow the replica further while the common mode falls
+* early in the start-up.
+* XPc stops ctl near 1.1 V at typical, past the knee where XMk takes over,
+* so that the integrator cannot wind up far while the divider starts.
 XQd1 vcc  i16fp det  gnd npn13G2 Nx=1            ; peak detector, one a gate node
 XQd2 vcc  i16fn det  gnd npn13G2 Nx=1            ; as XQd1
 XQd3 vcc  q16fp det  gnd npn13G2 Nx=1            ; as XQd1
@@ -167,13 +175,17 @@ XRc3 q16fp gcm gnd rsil w=0.5u l=200u b=0        ; as XRc1
 XRc4 q16fn gcm gnd rsil w=0.5u l=200u b=0        ; as XRc1
 XQr  vcc  gcm  rep  gnd npn13G2 Nx=1             ; replica of one detector
 XMrp rep  vbn  gnd gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XMd
+XCr  rep  gnd  cap_cmim w=26u l=26u              ; 1 pF, slews with gcm as XCd does
 
-XRot vcc  ot   gnd rsil w=0.5u l=214u b=0        ; 3 kohm, 200 to 500 uA of tail over corners
-XPa  ctl  dref ot  ot  sg13_lv_pmos w=20u l=0.5u ng=4 as=4.4p ad=3.4p ps=26u pd=20u  ; sources near 1.3 V, so lv devices suffice
-XPb  om   rep  ot  ot  sg13_lv_pmos w=20u l=0.5u ng=4 as=4.4p ad=3.4p ps=26u pd=20u  ; as XPa
-XNm  om   om   gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u        ; mirror
-XNo  ctl  om   gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u        ; as XNm
-XCi  ctl  gnd  cap_cmim w=18u l=18u              ; 0.5 pF beside 1.2 pF of XMc gates
+XRm  rep  repf gnd rsil w=0.5u l=153.5u b=0      ; 2.15 kohm, half the lag of XRr into the XPa gate
+XRot vcc  ot   gnd rsil w=0.5u l=78.5u b=0       ; 1.1 kohm, 0.7 to 0.9 mA of tail
+XPa  ctl  dref ot  ot  sg13_lv_pmos w=60u l=0.5u ng=12 as=11.2p ad=10.2p ps=66u pd=60u  ; sources near 1.5 V, so lv devices suffice
+XPb  om   repf ot  ot  sg13_lv_pmos w=60u l=0.5u ng=12 as=11.2p ad=10.2p ps=66u pd=60u  ; as XPa
+XNm  om   om   gnd gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.1p ad=4.1p ps=27u pd=26u     ; mirror
+XNo  ctl  om   gnd gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.1p ad=4.1p ps=27u pd=26u     ; as XNm
+XRz  ctl  ci   gnd rsil w=0.5u l=71.4u b=0       ; 1 kohm, zero near 160 MHz against the detector lag
+XCi  ci   gnd  cap_cmim w=26u l=26u              ; 1 pF beside 1.2 pF of XMc gates
+XPc  gnd  vbn  ctl ctl sg13_lv_pmos w=80u l=0.5u ng=16 as=14.6p ad=13.6p ps=86u pd=80u  ; clamp, takes the whole tail near 1.1 V at typical
 
 * I mixer: I2*I16 -+ Q2*Q16
 XCii tip tin i2p i2n i16fp i16fn vcc gnd vbn gnd ssb_cell   ; pair b held off for matched loading
