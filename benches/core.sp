@@ -91,7 +91,10 @@ CEin   ein 0 50f
 CEqp   eqp 0 50f
 CEqn   eqn 0 50f
 
-.option method=gear reltol=1e-4 klu
+* KLU stopped the drawn core with 'timestep too small' at 2.7 ns at
+* slow_cold, slow_hot and fast_cold, in the Q16 input follower; the sparse
+* solver runs through in about the same time.
+.option method=gear reltol=1e-4
 .option warn=1 maxwarns=1000000
 
 * ============================================================================
