@@ -93,7 +93,7 @@ CEqn   eqn 0 50f
 
 * KLU stopped the drawn core with 'timestep too small' at 2.7 ns at
 * slow_cold, slow_hot and fast_cold, in the Q16 input follower; the sparse
-* solver runs through in about the same time.
+* solver runs through at about 1.3 times the CPU time.
 .option method=gear reltol=1e-4
 .option warn=1 maxwarns=1000000
 
@@ -102,8 +102,8 @@ CEqn   eqn 0 50f
 * ============================================================================
 * Channel 1 is sampled from 26 ns, after the bias line, the AC coupling and
 * the gate amplitude loop have settled, and channel 3 from 36 ns, 5.8 ns
-* after the hop. At slow_hot the loop still creeps by about 3% between the
-* two windows.
+* after the hop. The loop is within 2% of its channel 1 value by 20 ns at
+* every corner (gate_settle_ns).
 *
 * The 3 ps maximum step keeps the tank amplitudes within 1% and the dBc
 * figures within 0.4 dB of a 1.5 ps run at typical, in half its CPU time.

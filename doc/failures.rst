@@ -204,6 +204,29 @@ schematic. No figure comes from a model.
      - Four Nx=1 instances a device at half the current density, in common
        centroid: -38 dBc at worst over the five samples in a schematic
        probe, against -27.7 with one instance and -31.7 with two.
+   * - ssb_core layout
+     - On the drawn core the gate amplitude stayed near its capped value
+       (about 615 mVppd) until 24 ns at typical and settled near 530 only
+       after 38 ns. On the schematic at slow_hot it was still rising at
+       40 ns (core bench).
+     - During power-up the detector sees no swing and the integrator wound
+       up to 1.0 to 1.3 V, past the knee where XMk caps the limiter tail.
+       The gate common mode then rose by about 250 mV over 10 ns, and the
+       detector's 1 pF hold lagged it while the replica did not. The error
+       amplifier had 0.95 mS.
+     - A 1 pF hold on the replica, three times the error amplifier's gm, a
+       1 kohm lead zero, a PMOS clamp on ctl and a 1.2 mA cap. The gate
+       amplitude is within 2% of its value at the first window by 18 ns at
+       typical, slow_cold and fast_cold and by 20 ns at slow_hot, on the
+       extracted core (gate_settle_ns of the core bench).
+   * - ssb_core layout
+     - The core bench stopped with 'timestep too small' at 2.7 ns at
+       slow_cold, slow_hot and fast_cold, in the bench's Q16 input follower
+       or a detector, once the loop and SOA repairs were merged.
+     - The KLU solver. The same deck ran through with the sparse solver,
+       and dropping the extraction's floating islands did not help.
+     - The core bench uses the sparse solver (125 to 146 s at eight runs
+       at a time, against 103 s with KLU at typical).
    * - whole circuit
      - Spectrum runs with mismatch stopped with 'timestep too small' in an
        HBT of a diode stack at 100 uA.

@@ -126,6 +126,12 @@ step and trapezoidal integration, the five mismatch samples of the spectrum
 bench completed with KLU in every run made since (signoff sim of the
 spectrum bench at every corner, twice, on 2026-12-20).
 
+The core bench is the exception. On the drawn core, after the SOA and loop
+repairs, KLU stopped it with 'timestep too small' at 2.7 ns at slow_cold,
+slow_hot and fast_cold, in the bench's Q16 input follower or a detector,
+and the same deck ran through with the sparse solver, at about 1.3 times
+the CPU time. The core bench therefore runs gear integration without KLU.
+
 4 Run cost
 ==========
 
