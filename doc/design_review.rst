@@ -168,7 +168,9 @@ cut's settings, those after from the settings of doc/simulation.rst.
        harmonic, so the ladder poles sit near 2 GHz. A gate amplitude loop
        sets part of the limiter tail. The slow corners take their own trim
        code (section 5).
-     - amplitude row; gate_mvppd printed by the core bench at every corner
+     - amplitude row; gate_mvppd printed by the core bench at every corner;
+       gate_loop_settle row (18.0 ns at three corners, 20.03 ns at slow_hot
+       on the extracted core, pending)
    * - 12
      - The lower pairs had gm*Rs near 0.2 and regenerated the third harmonic
        of f0/16 (5491.2 MHz on channel 1, -30.1 dBc at fast_cold).
@@ -207,8 +209,11 @@ cut's settings, those after from the settings of doc/simulation.rst.
        none after; VCE 1.25 to 1.41 V with power-up after.
      - A diode-connected npn13G2 in the collector, 0.15 pF compensation and
        a 39 ohm line resistor.
-     - soa row (spectrum run from the first window on); soa_warnings of the
-       bias bench; pending item soa_powerup for the supply ramp
+     - soa and soa_powerup rows (spectrum run, from power-up on), no
+       warning at any corner or sample in the sign-off run on the extracted
+       core; soa_warnings of the bias, divchain and core benches. The LO
+       buffers, receiver followers, limiters and loop detectors were
+       repaired too (doc/failures.rst).
    * - 16
      - Ripple sidebands on the f0/2 side of channels 1 and 3 reached
        -34.5 dBc, about 10 dB over the other side.

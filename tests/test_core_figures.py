@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 
 from lomeas import CARRIER, F2, F16, T_REP  # noqa: E402
-from test_lomeas import time_axis  # noqa: E402
+from test_lomeas import spoil_run, time_axis  # noqa: E402
 
 POST = os.path.join(ROOT, "measure", "post.py")
 STARTS = {"ch1": 3.0 * T_REP, "ch3": 4.5 * T_REP}
@@ -253,12 +253,7 @@ def test_soa_warnings_counted_by_device(tmp_path):
 ], ids=["no option", "no time", "no log"])
 def test_soa_bad_input_fails(tmp_path, deck, log):
     write_run(tmp_path, core_table({}))
-    if deck is not None:
-        (tmp_path / "run.sp").write_text(deck)
-    if log == "":
-        (tmp_path / "run.log").unlink()
-    elif log is not None:
-        (tmp_path / "run.log").write_text(log)
+    spoil_run(tmp_path, deck, log)
     result = post(tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout

@@ -31,6 +31,16 @@ def time_axis(stop, step=0.5e-12, seed=7):
     return time[time <= stop]
 
 
+def spoil_run(folder, deck, log):
+    """Put another deck or log in a run folder; a log of "" removes it."""
+    if deck is not None:
+        (folder / "run.sp").write_text(deck)
+    if log == "":
+        (folder / "run.log").unlink()
+    elif log is not None:
+        (folder / "run.log").write_text(log)
+
+
 def tone(time, frequency, amplitude, phase_deg=0.0):
     return amplitude * np.cos(2 * math.pi * frequency * time + math.radians(phase_deg))
 
@@ -503,12 +513,7 @@ NO_TIME = SOA_LINE.replace("Time: 8.028e-10 ", "")
 ], ids=["no cap", "at the cap", "no time", "no option", "no log"])
 def test_soa_bad_input_fails(tmp_path, deck, log):
     spectrum_run(tmp_path)
-    if deck is not None:
-        (tmp_path / "run.sp").write_text(deck)
-    if log == "":
-        (tmp_path / "run.log").unlink()
-    elif log is not None:
-        (tmp_path / "run.log").write_text(log)
+    spoil_run(tmp_path, deck, log)
     assert post_fails("spectrum", tmp_path)
 
 

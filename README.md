@@ -33,72 +33,69 @@ The table below gives the worst figure of each row over the four corners
 (typical, slow_cold, slow_hot, fast_cold) and, where the row says so, five
 fixed-seed mismatch samples at typical. The figures come from
 `signoff run signoff/orphase.toml` and `signoff run signoff/ssb_core.toml`
-on the circuits, benches and measurements of commit 8eced0e, on 2026-12-20.
-The whole-circuit rows simulate the schematic of every block, with estimated
-wire loads. core_image simulates the extracted layout of ssb_core. No figure
-comes from a model.
+(`make signoff`) on the circuits of this commit's parent, on 2026-12-20.
+Every whole-circuit row simulates ssb_core as drawn and extracted
+(capacitance only, doc/simulation.rst section 5) and the other blocks as
+schematics. No figure comes from a model.
 
 | Row | Specification | Worst | Where | Status |
 |---|---|---|---|---|
 | function (channels in I and Q) | 3 | 3 | every corner | met |
-| power | 180 mW or less at typical | 138.6 mW | typical | met |
-| hop settling | 6 ns or less | 4.60 ns | slow_hot | met |
-| image | -30 dBc or lower | -47.1 dBc | slow_hot | met |
-| image with mismatch | -30 dBc or lower | -37.3 dBc | typical, sample 2 | met |
-| image stretch | -40 dBc or lower | -37.3 dBc | typical, sample 2 | missed (stretch) |
-| spurs | -25 dBc or lower | -29.2 dBc | fast_cold | met |
-| spurs with mismatch | -25 dBc or lower | -29.2 dBc | typical, sample 5 | met |
-| ripple sidebands | -40 dBc or lower | -33.6 dBc | slow_cold | missed, pending |
-| ripple stretch | -50 dBc or lower | -33.6 dBc | slow_cold | missed (stretch) |
-| amplitude | 300 mVppd or more | 380 mVppd | slow_cold | met |
-| channel 1 against 3 | 1.5 dB or less | 0.54 dB | slow_cold | met |
-| I/Q phase error | 4 degrees or less | 0.11 degrees | slow_hot | met |
-| I/Q phase error with mismatch | 4 degrees or less | 1.24 degrees | typical, sample 2 | met |
+| power | 180 mW or less at typical | 140.7 mW | typical | met |
+| hop settling | 6 ns or less | 4.70 ns | slow_hot | met |
+| image | -30 dBc or lower | -41.9 dBc | slow_hot | met |
+| image with mismatch | -30 dBc or lower | -33.1 dBc | typical, sample 1 | met |
+| image stretch | -40 dBc or lower | -33.1 dBc | typical, sample 1 | missed (stretch) |
+| spurs | -25 dBc or lower | -29.6 dBc | fast_cold | met |
+| spurs with mismatch | -25 dBc or lower | -30.4 dBc | typical, sample 3 | met |
+| ripple sidebands | -40 dBc or lower | -33.0 dBc | slow_cold | missed, pending |
+| ripple stretch | -50 dBc or lower | -33.0 dBc | slow_cold | missed (stretch) |
+| amplitude | 300 mVppd or more | 363 mVppd | slow_hot | met |
+| channel 1 against 3 | 1.5 dB or less | 0.54 dB | typical | met |
+| I/Q phase error | 4 degrees or less | 0.23 degrees | slow_hot | met |
+| I/Q phase error with mismatch | 4 degrees or less | 2.18 degrees | typical, sample 1 | met |
 | bias loop phase margin | 45 degrees or more | 74.3 degrees | fast_cold | met |
-| core image, extracted core | -30 dBc or lower | -43.3 dBc | slow_hot | met |
+| core image, extracted core alone | -30 dBc or lower | -43.7 dBc | slow_hot | met |
 | model agreement | 3 dB or less | | | no model yet, pending |
 | logic bench, reset test, slack, routing | | | | not built yet, pending |
 | bias start-up (own row) | 20 ns or less | 16.8 ns | slow_hot | met |
 | bias loop step undershoot (own row) | 30% or less | 5.4% | slow_hot | met |
-| SOA warnings in operation (own row) | none | 2683 to 96675 | every corner | missed, pending |
+| SOA warnings in operation (own row) | none | 0 | every corner and sample | met |
+| SOA warnings in power-up (own row) | none | 0 | every corner and sample | met |
+| gate amplitude loop settling (own row) | 20 ns or less | 20.03 ns | slow_hot | missed, pending |
 
-The ripple row is missed at slow_cold and fast_cold (-33.6 and -34.5 dBc),
-and met at typical and slow_hot (-38.7 and -39.1 dBc). In operation, HBTs
-of the LO buffers, the f0/16 limiters and the amplitude-loop detector exceed
-the kit's 1.6 V VCE. Both stand in signoff/pending, the ripple row with
-its three recorded attempts.
+The ripple row is missed at every corner (-33.0 dBc at slow_cold, -36.2 at
+fast_cold) and stands in signoff/pending with its three recorded attempts.
+The gate amplitude loop settles within 2% by 18.0 ns at three corners and by
+20.03 ns at slow_hot, where its limiters run near saturation.
 
-At typical the outputs carry 444 and 439 mVppd on channels 1 and 3 and
-772 mVppd on channel 2. The carrier harmonics (reported, not judged) reach
--4.9 dBc at slow_cold. The drawn core takes 721 um by 948 um (683,790 um2
-by signoff's area figure), with zero DRC errors and an LVS match. Its
-picture, doc/ssb_core_layout.png, is generated from the GDS by
-`make picture` (layout/picture.py). Its extracted tank
-nodes carry 38 to 51 fF of wiring against the 20 fF that the schematic
-estimates, and the whole-circuit benches do not use the extracted core yet
-(pending item ssb_core_layout_key).
+At typical the outputs carry 446 and 419 mVppd on channels 1 and 3 (trim
+code 4) and about 600 mVppd on channel 2. The drawn core takes 770 um by
+954 um (734,990 um2 by signoff's area figure), with zero DRC errors and an
+LVS match. Its picture, doc/ssb_core_layout.png, is generated from the GDS
+by `make picture` (layout/picture.py).
 
-Every bench prints the analysis time that ngspice reports (`cpu_s`). In
-`bash .ci/run` on a clean clone of commit 01114de (2026-12-20, 8 cores, both
-configurations side by side, about 17 runs sharing the cores), CI took
-1175 s. Spectrum runs took 311 to 514 s, hop runs 529 to 709 s and the
-extracted core bench 980 to 1066 s, with the same figures as above. The aim
-is 240 s for a spectrum run and 480 s for a hop run. doc/simulation.rst
-gives the step settings and their convergence check.
+Every bench prints the analysis time that ngspice reports (`cpu_s`). In the
+sign-off run above (both configurations side by side, about 30 runs sharing
+8 cores), spectrum runs took 372 to 472 s at the corners (399 s at typical),
+hop runs 505 to 643 s and the core bench 109 to 127 s. The aim is 240 s for
+a spectrum run and 480 s for a hop run (pending item cpu_time).
+doc/simulation.rst gives the step settings and their convergence check.
 
 ## 3 Blocks
 
 Each block is one SPICE file in circuit/. The table below gives each block's
 job and its current from vcc at typical, from its block bench on the
 schematic. The ssb_core figure comes from `signoff sim signoff/orphase.toml
-core_block` on 2026-12-20, the others from the first cut's block benches,
+core_block` on the extracted core and the divchain figure from its block
+bench (both 2026-12-20), the others from the first cut's block benches,
 whose current these changes did not move by more than a few percent.
 
 | Block | File | Job | mA |
 |---|---|---|---|
 | bias | bias.spice | diode reference from ibias, emitter follower with a collector diode driving the tail gate line vbn through 39 ohm | 0.3 |
-| divchain | divchain.spice | clock receiver, four master-slave CML divide-by-2 stages, f0/2 LO buffers, stage 2 dummy on Q2, f0/16 followers | 14.9 |
-| ssb_core | ssb_core.spice | two SSB mixers of two Gilbert cells each with 100 ohm degenerated lower pairs, switched crossed pairs on Q16, f0/16 limiters, 2 GHz ladders, a polyphase notch at 1497.6 MHz, four-instance gate followers, a gate amplitude loop, 3-bit trim banks, tank shunts | 18.9 |
+| divchain | divchain.spice | clock receiver with its followers on the termination tap, four master-slave CML divide-by-2 stages, cascoded f0/2 LO buffers, stage 2 dummy on Q2, f0/16 followers | 14.9 |
+| ssb_core | ssb_core.spice | two SSB mixers of two Gilbert cells each with quads of four Nx=1 instances a device and 100 ohm degenerated lower pairs, switched crossed pairs on Q16, cascoded f0/16 limiters, 2 GHz ladders, a polyphase notch at 1497.6 MHz, four-instance gate followers, a gate amplitude loop, 3-bit trim banks, tank shunts | 19.7 |
 | coil | coil.spice | lumped 2 nH centre-tapped coil, Q of 8 at 3993.6 MHz and 27 C, +0.39 %/K | 0 |
 | lomux | lomux.spice | per output, cascoded degenerated HBT pairs passing f0/2 or the tank, steered tails | 4.3 each |
 | outbuf | outbuf.spice | per output, followers and a cascoded degenerated pair driving the pins | 6.0 each |
@@ -118,9 +115,10 @@ near 2 GHz, where the rsil and MIM corners move the 499.2 MHz fundamental
 little, and a gate amplitude loop holds the lower-pair drive over corners.
 
 The trim code is chosen per process at 27 C by `make trim-sweep`, which runs
-the trim bench (whole circuit, channels 1 and 3 at the pins) for codes 0 to
-7. It chose code 3 at typical (0.63 dB between channels 1 and 3), 0 for the
-slow process (0.34 dB) and 6 for the fast one (0.08 dB). circuit/trim_table.spice
+the trim bench (whole circuit with the extracted core, channels 1 and 3 at
+the pins) for codes 0 to 7. It chose code 4 at typical (0.56 dB between
+channels 1 and 3), 1 for the slow process (0.28 dB) and 7 for the fast one
+(0.01 dB), which leaves the fast process no code to spare. circuit/trim_table.spice
 holds the codes with the sweep's figures, and the slow and fast corners
 replay them at their own temperatures.
 
