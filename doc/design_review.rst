@@ -341,9 +341,11 @@ shares of the present core.
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow beyond the four sign-off corners, by
-``make crossed-corners`` (signoff/crossed/crossed.toml) on the schematic on
-2026-12-20, outside CI. The trim code follows the MIM corner, as the trim
-table does.
+``make crossed-corners`` (signoff/crossed/crossed.toml), outside CI. The
+runs below are those of 2026-12-20 on the circuits of commit c64442f, with
+the drawn core as extracted. The trim code follows the MIM corner, as the
+trim table does. A first round on the schematic of the earlier circuits
+found nothing failing either.
 
 .. list-table::
    :header-rows: 1
@@ -364,16 +366,21 @@ table does.
      - 12.8 ns, 74.1 deg
      - 12.0 ns, 74.3 deg
      - 10.1 ns, 76.4 deg
-   * - divchain: f16_mhz, f0/2 quadrature error
-     - 499.203, 0.009 deg
-     - 499.203, 0.009 deg
-     - 499.203, 0.015 deg
-     - 499.201, 0.001 deg
+   * - divchain: f16_mhz, f0/2 quadrature error, LO buffer VCE
+     - 499.199, 0.002 deg, 1.02 V
+     - 499.199, 0.011 deg, 0.89 V
+     - 499.199, 0.024 deg, 0.89 V
+     - 499.199, 0.005 deg, 1.02 V
    * - core: image, tank, steering, balance
-     - -55.0 dBc, 303 mVppd, 0.58, 0.53 dB
-     - -53.5 dBc, 252 mVppd, 0.56, 0.15 dB
-     - -53.0 dBc, 239 mVppd, 0.57, 0.19 dB
-     - -56.0 dBc, 314 mVppd, 0.57, 0.55 dB
+     - -47.3 dBc, 308 mVppd, 0.57, 0.06 dB
+     - -45.2 dBc, 238 mVppd, 0.52, 0.00 dB
+     - -45.4 dBc, 228 mVppd, 0.53, 0.03 dB
+     - -47.2 dBc, 318 mVppd, 0.56, 0.05 dB
+   * - core: gate loop settling
+     - 16.0 ns
+     - 22.0 ns
+     - 16.0 ns
+     - 14.0 ns
    * - outpath: isolation, compression, tank gain
      - 69.1 dB, 0.18 dB, 1.33
      - 69.9 dB, 0.16 dB, 1.50
@@ -385,7 +392,10 @@ table does.
      - 738 ps, 0.35, 1604 ps
      - 341 ps, 0.48, 700 ps
 
-Every block works at every crossing, with no SOA warning in the bias and
-outpath benches. The slowest converter and shifter are at slow MOS and 125 C
-whatever the passives, as at slow_hot, so the hop budget of slow_hot covers
-them. The whole-circuit rows were not run at these corners.
+Every block works at every crossing, and no bench prints an SOA warning in
+power-up or in operation. The gate amplitude loop takes 22.0 ns at
+fast_hot_low, over the 20 ns of its own row, which is missed at slow_hot
+too and stands in signoff/pending with this case. The slowest converter and
+shifter are at slow MOS and 125 C whatever the passives, as at slow_hot, so
+the hop budget of slow_hot covers them. The whole-circuit rows were not run
+at these corners.

@@ -137,7 +137,9 @@ the CPU time. The core bench therefore runs gear integration without KLU.
 
 The analysis times below are those that ngspice printed on this machine
 (8 cores). CPU time grows with the number of runs that share the cores. CI
-is ``bash .ci/run`` on a clean clone of commit 01114de, which took 1175 s.
+is ``bash .ci/run`` on a clean clone, with both configurations side by side:
+1175 s on commit 01114de with the schematic core, and 1071 s on commit
+c64442f with the drawn core in every bench.
 
 .. list-table::
    :header-rows: 1
@@ -145,18 +147,20 @@ is ``bash .ci/run`` on a clean clone of commit 01114de, which took 1175 s.
 
    * - Bench
      - First cut
-     - Now
+     - Now (CI on c64442f)
    * - spectrum
      - 630 to 840 s in CI; 782.6 s at typical with six runs at a time
-     - 262.2 s at typical in the convergence check above, seven to ten
-       runs at a time; 311 to 514 s in CI, about 17 runs at a time
+     - 352 to 524 s
    * - hop
      - 27 to 37 minutes (87 ns, six hops)
-     - 529 to 709 s (65 ns, four hops) in CI
-   * - core, extracted layout
-     - none
-     - 980 to 1066 s in CI
+     - 559 to 742 s (65 ns, four hops)
+   * - core
+     - about 60 s on the schematic
+     - 138 to 246 s on the drawn core, sparse solver
 
+The drawn core's 64 quad instances, the LO buffer and limiter cascodes and
+the loop's new devices made each step dearer than on the schematic of
+commit 01114de (spectrum 311 to 514 s and hop 529 to 709 s in that CI run).
 The spectrum run is over the aim of 240 s and the hop run over the aim of
 480 s when the machine is full, which stands in signoff/pending (cpu_time).
 

@@ -31,9 +31,9 @@ retimer is SystemVerilog synthesised onto sg13g2_stdcell.
 
 The table below gives the worst figure of each row over the four corners
 (typical, slow_cold, slow_hot, fast_cold) and, where the row says so, five
-fixed-seed mismatch samples at typical. The figures come from
-`signoff run signoff/orphase.toml` and `signoff run signoff/ssb_core.toml`
-(`make signoff`) on the circuits of this commit's parent, on 2026-12-20.
+fixed-seed mismatch samples at typical. The figures come from the CI run
+(`bash .ci/run` on a clean clone of commit c64442f, 2026-12-20), which runs
+`signoff run signoff/orphase.toml` and `signoff run signoff/ssb_core.toml`.
 Every whole-circuit row simulates ssb_core as drawn and extracted
 (capacitance only, doc/simulation.rst section 5) and the other blocks as
 schematics. No figure comes from a model.
@@ -75,12 +75,13 @@ code 4) and about 600 mVppd on channel 2. The drawn core takes 770 um by
 LVS match. Its picture, doc/ssb_core_layout.png, is generated from the GDS
 by `make picture` (layout/picture.py).
 
-Every bench prints the analysis time that ngspice reports (`cpu_s`). In the
-sign-off run above (both configurations side by side, about 30 runs sharing
-8 cores), spectrum runs took 372 to 472 s at the corners (399 s at typical),
-hop runs 505 to 643 s and the core bench 109 to 127 s. The aim is 240 s for
-a spectrum run and 480 s for a hop run (pending item cpu_time).
-doc/simulation.rst gives the step settings and their convergence check.
+Every bench prints the analysis time that ngspice reports (`cpu_s`).
+`bash .ci/run` on a clean clone of commit c64442f (2026-12-20, 8 cores, both
+configurations side by side) took 1071 s. In it spectrum runs took 352 to
+524 s, hop runs 559 to 742 s and the core bench 138 to 246 s, with the same
+figures as above. The aim is 240 s for a spectrum run and 480 s for a hop
+run (pending item cpu_time). doc/simulation.rst gives the step settings and
+their convergence check.
 
 ## 3 Blocks
 
