@@ -192,25 +192,33 @@ def core(folder):
         figures["balance_db"] = balance
 
     # safe-operating-area warnings in operation, and the devices named
-    operating_from = min(start for _, start in found)
-    powerup, operating = soa_warnings(folder, operating_from)
+    warnings = soa_log(folder)
+    powerup, operating = soa_split(warnings, first)
     figures["soa_powerup_warnings"] = powerup
     figures["soa_warnings"] = operating
     devices = {}
-    with open(os.path.join(folder, "run.log")) as handle:
-        for line in handle:
-            named = re.search(r"Instance:\s*(\S+).*\bTime:\s*(\S+)", line)
-            if "has exceeded" not in line or not named or float(named.group(2)) < operating_from:
-                continue
-            device = re.sub(r"^[a-z]\.|\.[a-z]npn13g2$", "", named.group(1).lower())
-            device = "soa_" + re.sub(r"[^a-z0-9]+", "_", device)
-            devices[device] = devices.get(device, 0) + 1
+    for instance, moment in warnings:
+        if instance is None or moment < first:
+            continue
+        device = re.sub(r"^[a-z]\.|\.[a-z]npn13g2$", "", instance.lower())
+        device = "soa_" + re.sub(r"[^a-z0-9]+", "_", device)
+        devices[device] = devices.get(device, 0) + 1
     figures.update(sorted(devices.items()))
     return figures
 
 
 def soa_warnings(folder, operating_from):
-    """Safe-operating-area warnings in the run's log, before and after a time.
+    """Safe-operating-area warnings in the run's log, before and after a time."""
+    return soa_split(soa_log(folder), operating_from)
+
+
+def soa_split(warnings, operating_from):
+    before = sum(moment < operating_from for _, moment in warnings)
+    return before, len(warnings) - before
+
+
+def soa_log(folder):
+    """(instance or None, time) of each safe-operating-area warning in the run's log.
 
     ngspice prints them only under .option warn=1, and stops after maxwarns
     of them, so a deck without the option, or a log that reached the cap,
@@ -231,7 +239,7 @@ def soa_warnings(folder, operating_from):
         raise lomeas.MeasureError("the deck does not set maxwarns, whose default cuts the count short")
     cap = caps[-1]
 
-    before = after = 0
+    warnings = []
     for line in log.splitlines():
         if "has exceeded" not in line:
             continue
@@ -240,13 +248,11 @@ def soa_warnings(folder, operating_from):
             moment = float(found.group(1))
         except (AttributeError, ValueError) as error:
             raise lomeas.MeasureError(f"unreadable warning: {line.strip()}") from error
-        if moment < operating_from:
-            before += 1
-        else:
-            after += 1
-    if before + after >= cap:
-        raise lomeas.MeasureError(f"the log holds {before + after} warnings, the maxwarns cap")
-    return before, after
+        named = re.search(r"Instance:\s*(\S+)", line)
+        warnings.append((named.group(1) if named else None, moment))
+    if len(warnings) >= cap:
+        raise lomeas.MeasureError(f"the log holds {len(warnings)} warnings, the maxwarns cap")
+    return warnings
 
 
 def cpu_seconds(folder):
