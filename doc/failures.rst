@@ -144,8 +144,9 @@ schematic. No figure comes from a model.
        1.01 V of VCE.
    * - ssb_core
      - In operation the f0/16 limiters reached 1.87 V of VCE and the
-       amplitude-loop detectors and replica 1.76 V (core bench, slow_cold;
-       1007 to 34,749 warnings from 26 ns on).
+       amplitude-loop detectors and replica 1.76 V (probe of the core bench
+       on the schematic, slow_cold), with 1007 to 34,749 warnings from
+       26 ns on over the corners (core bench, extracted core).
      - Their collectors rest at vcc, two VBE over their emitters.
      - An HBT cascode left a forward VBC of 0.5 V on both devices at
        slow_hot, and an sg13_hv_nmos cascode 0.67 V on the limiter. An
