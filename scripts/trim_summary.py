@@ -4,8 +4,8 @@
 # ----------------------------------------------------------------------------
 """Usage: trim_summary.py SWEEP_FOLDER CORNER [CORNER ...]
 
-Reads the trim bench runs that scripts/trim_sweep.sh left under
-SWEEP_FOLDER/spec/trim/ and prints one line a corner and code, then
+Reads the trim_sweep bench runs that scripts/trim_sweep.sh left under
+SWEEP_FOLDER/spec/trim_sweep/ and prints one line a corner and code, then
 the code with the smallest channel 1 to 3 difference at each corner. Any
 code without a figure fails the summary.
 """
@@ -31,7 +31,7 @@ def main(argv):
     best = {}
     for corner in argv[2:]:
         for code in CODES:
-            folder = os.path.join(sweep, "spec", "trim", f"{corner}_temp_27.0_trim_force_{code}.0")
+            folder = os.path.join(sweep, "spec", "trim_sweep", f"{corner}_temp_27.0_trim_force_{code}.0")
             try:
                 figures = post.trim(folder)
             except lomeas.MeasureError as error:

@@ -566,7 +566,7 @@ def test_trim_needs_both_channels(tmp_path):
 
 def trim_sweep(folder, balances):
     for code, ratio in enumerate(balances):
-        run = folder / "spec" / "trim" / f"typical_temp_27.0_trim_force_{code}.0"
+        run = folder / "spec" / "trim_sweep" / f"typical_temp_27.0_trim_force_{code}.0"
         run.mkdir(parents=True)
         table, windows = spectrum_table({"ch1": ssb("ch1", amplitude=0.2 * ratio), "ch3": ssb("ch3", amplitude=0.2)})
         write_run(run, "trim.txt", table, windows)
