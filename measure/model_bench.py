@@ -6,18 +6,19 @@
 
 Runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 
-model: the cells run gives the model its tank, cell and filter parameters,
-the comparison run gives the transistors' tanks with both mixers running,
-and the model is run on the same schedule. Prints the sideband rejection of
+model: the cells and output path runs give the model its tank, cell,
+filter and output path parameters, the comparison run gives the
+transistors' pins with both mixers running, and the model is run on the
+same schedule. Prints the sideband rejection of
 both and their difference (sbr_error_db).
 
-trim: the cells run at 27 C for the corner's process, the output path run,
-and the model's search over codes 0 to 7 at the pins. Prints the chosen
+trim: the cells and output path runs at 27 C for the corner's process, and
+the model's search over codes 0 to 7 at the pins, with the cells'
+own f0/2 drive. Prints the chosen
 code, the amplitudes at codes 0 and 7, and table_error against
 circuit/trim_table.spice.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -33,6 +34,9 @@ from lomeas import MeasureError  # noqa: E402
 
 MODEL_SOURCES = ["model/orphase_model.sv", "model/model_tb.sv", "rtl/chan_retimer.sv"]
 SEARCH_SOURCES = ["model/orphase_model.sv", "model/trim_search.sv", "rtl/chan_retimer.sv"]
+
+# f0/2 drive of the cells run, peak differential (core_fixture.spice)
+LO_AMPLITUDE = 0.25
 
 
 # ----------------------------------------------------------------------------
@@ -74,10 +78,11 @@ def run_deck(folder, name, lines):
         raise MeasureError(f"ngspice {name}.sp exited with {result.returncode}")
     if re.search(r"^\s*Error\b", text, re.MULTILINE | re.IGNORECASE):
         raise MeasureError(f"ngspice {name}.sp reported an error (see {name}.log)")
+    # ngspice prints the analysis time so far at each rusage
     found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", text, re.MULTILINE)
     if not found:
         raise MeasureError(f"ngspice {name}.sp gave no analysis time")
-    return sum(float(value) for value in found)
+    return float(found[-1])
 
 
 def core_deck(env, title, schedule, temperature=None):
@@ -87,6 +92,7 @@ def core_deck(env, title, schedule, temperature=None):
     if temperature is not None:
         lines.append(f".temp {temperature}")
     lines += [f".include {ROOT}/circuit/trim_table.spice",
+              f".include {ROOT}/benches/rx_quad.spice",
               f".include {ROOT}/benches/model/core_fixture.spice",
               f".include {ROOT}/benches/model/{schedule}.spice",
               ".csparam trim_code = {trim_code}"]
@@ -105,7 +111,9 @@ def ac_control(vlogic):
         lines += ["ac lin 81 3e9 5e9",
                   "let zi = v(tip) - v(tin)",
                   "let zq = v(tqp) - v(tqn)",
-                  f"wrdata tank_{code}.txt zi zq"]
+                  "let pin_i = v(lo_i_p) - v(lo_i_n)",
+                  "let pin_q = v(lo_q_p) - v(lo_q_n)",
+                  f"wrdata tank_{code}.txt zi zq pin_i pin_q"]
     lines += ["alter @iati[acmag] = 0", "alter @iatq[acmag] = 0",
               "alter @iafip[acmag] = 0.5", "alter @iafin[acmag] = 0.5",
               "alter @iafqp[acmag] = 0.5", "alter @iafqn[acmag] = 0.5",
@@ -122,7 +130,10 @@ def ac_control(vlogic):
 
 
 def cells_run(env, folder, temperature=None):
-    """Parameters of the core from the cells run; returns (values, trim code, cpu)."""
+    """Core and output path parameters from the cells and output path runs.
+
+    Returns (values, trim code, CPU seconds).
+    """
     vlogic = float(env["SIGNOFF_VLOGIC"])
     lines = core_deck(env, "Orphase model: one LO bus at a time", "cells", temperature)
     cpu = run_deck(folder, "cells", lines + ac_control(vlogic))
@@ -132,16 +143,24 @@ def cells_run(env, folder, temperature=None):
                lomeas.read_marks(os.path.join(folder, "cells_marks.txt")) if kind == "window"]
     code = read_code(os.path.join(folder, "trim_code.txt"))
     sweeps = {}
+    paths = {}
     for k in range(8):
-        frequency, columns = modelfit.read_ac(os.path.join(folder, f"tank_{k}.txt"), ("zi", "zq"))
+        frequency, columns = modelfit.read_ac(os.path.join(folder, f"tank_{k}.txt"), ("zi", "zq", "pin_i", "pin_q"))
         sweeps[k] = (frequency, columns["zi"], columns["zq"])
+        paths[k] = (frequency, columns["pin_i"] / columns["zi"], columns["pin_q"] / columns["zq"])
     frequency, positive = modelfit.read_ac(os.path.join(folder, "filter_positive.txt"), ("hp",))
     other, negative = modelfit.read_ac(os.path.join(folder, "filter_negative.txt"), ("hn",))
     if len(other) != len(frequency):
         raise MeasureError("filter sweeps differ")
     values = modelfit.core_parameters(table, windows, sweeps, code,
                                       (frequency, positive["hp"], negative["hn"]))
-    return values, code, cpu
+
+    # output path: tank to pins in the same run, compression and channel 2
+    # from the output path run
+    tank_dc, direct_ac, direct_dc, cpu_out = outpath_run(env, folder, temperature)
+    values.update(modelfit.output_parameters(modelfit.channel_gains(*paths[code]), tank_dc,
+                                             direct_ac, direct_dc, LO_AMPLITUDE))
+    return values, code, cpu + cpu_out
 
 
 def read_code(path):
@@ -206,18 +225,18 @@ def model_bench(env):
     # transistors
     lines = core_deck(env, "Orphase model: comparison run", "compare")
     cpu_compare = run_deck(folder, "compare", lines)
-    transistors = images(lomeas.read_table(os.path.join(folder, "compare.txt")), ("tank_i", "tank_q"))
+    transistors = images(lomeas.read_table(os.path.join(folder, "compare.txt")), ("lo_i", "lo_q"))
 
-    # model, at the tanks
-    binary = compile_model(folder, MODEL_SOURCES, "model_tb", {"PARAMS": parameters, "VIEW": "tank"})
+    # model, at the pins
+    binary = compile_model(folder, MODEL_SOURCES, "model_tb", {"PARAMS": parameters, "VIEW": "pins"})
     run_model(folder, binary, [f"+out={os.path.join(folder, 'model.txt')}", f"+trim={code}"])
     model = images(lomeas.read_table(os.path.join(folder, "model.txt")), ("lo_i", "lo_q"))
 
     figures = {}
     for channel, _ in WINDOWS:
-        for tank, output in (("tank_i", "lo_i"), ("tank_q", "lo_q")):
-            figures[f"{channel}_{tank}_image_dbc"] = transistors[(channel, tank)]
-            figures[f"{channel}_{tank}_model_image_dbc"] = model[(channel, output)]
+        for output in ("lo_i", "lo_q"):
+            figures[f"{channel}_{output}_image_dbc"] = transistors[(channel, output)]
+            figures[f"{channel}_{output}_model_image_dbc"] = model[(channel, output)]
     worst_transistors = max(transistors.values())
     worst_model = max(model.values())
     figures["image_dbc"] = worst_transistors
@@ -229,47 +248,19 @@ def model_bench(env):
 
 
 def outpath_run(env, folder, temperature):
-    """Output path parameters at the pins, and the CPU time of the run."""
-    lines = [ "Orphase model: output path",
+    """DC transfers of both paths and the f0/2 path's gain, and the CPU time."""
+    lines = ["Orphase model: output path",
              f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             f".temp {temperature}",
-             f".include {ROOT}/benches/rx_quad.spice",
-             f".include {ROOT}/benches/model/outpath.spice"]
+             f".include {env['SIGNOFF_NETLIST']}"]
+    if temperature is not None:
+        lines.append(f".temp {temperature}")
+    lines += [f".include {ROOT}/benches/rx_quad.spice",
+              f".include {ROOT}/benches/model/outpath.spice"]
     cpu = run_deck(folder, "outpath", lines)
-    tank_ac = modelfit.read_ac(os.path.join(folder, "outpath_tank_ac.txt"), ("gain",))
     direct_ac = modelfit.read_ac(os.path.join(folder, "outpath_direct_ac.txt"), ("gain",))
     tank_dc = modelfit.read_sweep(os.path.join(folder, "outpath_tank_dc.txt"), "out")
     direct_dc = modelfit.read_sweep(os.path.join(folder, "outpath_direct_dc.txt"), "out")
-    return (tank_ac[0], tank_ac[1]["gain"]), tank_dc, (direct_ac[0], direct_ac[1]["gain"]), direct_dc, cpu
-
-
-DIVIDER_FIGURES = ("quad2_err_deg", "quad16_err_deg", "i2_mvppd")
-
-
-def divider_run(env, folder, temperature):
-    """The divider block bench at the given temperature: its quadrature errors and LO swing."""
-    source = os.path.join(ROOT, "benches/block/divchain.sp")
-    with open(source) as handle:
-        deck = handle.read().splitlines()
-    body = [line for line in deck[1:] if not re.match(r"\s*\.include\s+\.\./\.\./circuit/", line)]
-    if len(body) != len(deck) - 3:
-        raise MeasureError("benches/block/divchain.sp does not include exactly two circuit files")
-    lines = ["Orphase model: divider",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             f".temp {temperature}"] + [line for line in body if line.strip().lower() != ".end"]
-    cpu = run_deck(folder, "divider", lines)
-    with open(os.path.join(folder, "divider.log")) as handle:
-        text = handle.read()
-    figures = {}
-    for name in DIVIDER_FIGURES:
-        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
-        try:
-            figures[name] = float(found[-1])
-        except (IndexError, ValueError) as error:
-            raise MeasureError(f"the divider run printed no {name}") from error
-    return figures, cpu
+    return tank_dc, (direct_ac[0], direct_ac[1]["gain"]), direct_dc, cpu
 
 
 SEARCH_FIGURES = ("search_code", "search_balance_db", "code0_ch1_mvppd", "code0_ch3_mvppd",
@@ -280,13 +271,7 @@ def trim_bench(env):
     """The model's code search at 27 C for the corner's process, against the table."""
     folder = env["SIGNOFF_DIR"]
     spiceinit(folder)
-    values, table_code, cpu_cells = cells_run(env, folder, temperature=27)
-    tank_ac, tank_dc, direct_ac, direct_dc, cpu_out = outpath_run(env, folder, 27)
-    divider, cpu_divider = divider_run(env, folder, 27)
-    lo_amplitude = 4.0 / math.pi * divider["i2_mvppd"] / 2000.0
-    values.update(modelfit.output_parameters(tank_ac, tank_dc, direct_ac, direct_dc, lo_amplitude))
-    values["div_q2_err_deg"] = divider["quad2_err_deg"]
-    values["div_q16_err_deg"] = divider["quad16_err_deg"]
+    values, table_code, cpu = cells_run(env, folder, temperature=27)
     parameters = os.path.join(folder, "model_params.txt")
     modelfit.write_parameters(parameters, values)
 
@@ -304,7 +289,7 @@ def trim_bench(env):
     figures["code"] = figures.pop("search_code")
     figures["table_code"] = table_code
     figures["table_error"] = abs(figures["code"] - table_code)
-    figures["cpu_s"] = cpu_cells + cpu_out + cpu_divider
+    figures["cpu_s"] = cpu
     return figures
 
 

@@ -302,40 +302,66 @@ def read_sweep(path, name):
     return data[:, 0], data[:, 1]
 
 
+def soft_limit(x, level, knee):
+    """x / (1 + |x/level|^knee)^(1/knee): linear, then flat at +-level."""
+    return x / (1.0 + np.abs(x / level) ** knee) ** (1.0 / knee)
+
+
 def fit_limit(sweep, output, reach):
-    """Gain and level L of L*tanh(g*x/L) fitted to a DC transfer within +-reach."""
+    """Gain, level and knee of g*x through soft_limit, fitted to a DC transfer within +-reach."""
     sweep = np.asarray(sweep, dtype=float)
     output = np.asarray(output, dtype=float)
     keep = np.abs(sweep) <= reach
     if keep.sum() < 10:
         raise MeasureError("DC sweep too short")
     x, y = sweep[keep], output[keep] - np.interp(0.0, sweep, output)
-    slope = np.polyfit(x[np.abs(x) <= reach / 8], y[np.abs(x) <= reach / 8], 1)[0]
+    small = np.abs(x) <= reach / 8
+    slope = np.polyfit(x[small], y[small], 1)[0]
     if slope == 0.0:
         raise MeasureError("the path passes nothing")
     best = None
-    for level in np.geomspace(0.05, 20.0, 400):
-        error = float(np.sum((level * np.tanh(slope * x / level) - y) ** 2))
-        if best is None or error < best[0]:
-            best = (error, level)
-    level = best[1]
-    if level >= 19.9:
-        level = 20.0
-    worst = float(np.max(np.abs(level * np.tanh(slope * x / level) - y)))
-    if worst > 0.05 * np.max(np.abs(y)):
-        raise MeasureError(f"tanh misses the DC transfer by {worst * 1e3:.1f} mV")
-    return abs(slope), level
+    for knee in np.linspace(1.0, 10.0, 37):
+        for level in np.geomspace(0.05, 20.0, 241):
+            error = float(np.sum((soft_limit(slope * x, level, knee) - y) ** 2))
+            if best is None or error < best[0]:
+                best = (error, level, knee)
+    _, level, knee = best
+    worst = float(np.max(np.abs(soft_limit(slope * x, level, knee) - y)))
+    if worst > 0.03 * np.max(np.abs(y)):
+        raise MeasureError(f"the soft limit misses the DC transfer by {worst * 1e3:.1f} mV")
+    return abs(slope), level, knee
 
 
-def describing_gain(gain, level, amplitude):
-    """Fundamental gain of L*tanh(g*x/L) for a sine of the given amplitude."""
+def describing_gain(gain, level, knee, amplitude):
+    """Fundamental gain of soft_limit(g*x) for a sine of the given amplitude."""
     phase = np.linspace(0.0, 2.0 * np.pi, 512, endpoint=False)
-    wave = level * np.tanh(gain * amplitude * np.sin(phase) / level)
+    wave = soft_limit(gain * amplitude * np.sin(phase), level, knee)
     return float(2.0 * np.mean(wave * np.sin(phase)) / amplitude)
 
 
+def channel_gains(frequency, path_i, path_q):
+    """Tank-to-pin gain at channels 1, 2 and 3, the mean of both outputs.
+
+    The sweep's points are interpolated in magnitude and phase.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    targets = np.array([F2 - F16, F2, F2 + F16])
+    if targets.min() < frequency.min() or targets.max() > frequency.max():
+        raise MeasureError("the output path sweep does not reach the channels")
+    gains = []
+    for target in targets:
+        values = []
+        for path in (path_i, path_q):
+            path = np.asarray(path, dtype=complex)
+            magnitude = np.interp(target, frequency, np.abs(path))
+            phase = np.interp(target, frequency, np.unwrap(np.angle(path)))
+            values.append(magnitude * np.exp(1j * phase))
+        gains.append((values[0] + values[1]) / 2.0)
+    return targets, np.array(gains)
+
+
 def output_parameters(tank_ac, tank_dc, direct_ac, direct_dc, lo_amplitude):
-    """Gain, pole and compression of the tank path; channel 2 amplitude and phase.
+    """Gain, pole and soft limit of the tank path; channel 2 amplitude and phase.
 
     tank_ac and direct_ac are (frequency, gain) at channels 1, 2 and 3. The
     pole is set by the gain at channels 1 and 3, the compression by the DC
@@ -357,16 +383,17 @@ def output_parameters(tank_ac, tank_dc, direct_ac, direct_dc, lo_amplitude):
         pole = math.sqrt(pole2)
     high = float(magnitude[0] * math.sqrt(1.0 + (f1 / pole) ** 2))
 
-    _, limit = fit_limit(*tank_dc, reach=0.6)
+    _, limit, knee = fit_limit(*tank_dc, reach=0.6)
 
     direct_frequency, direct_gain = direct_ac
-    direct_slope, direct_limit = fit_limit(*direct_dc, reach=0.8)
+    direct_slope, direct_limit, direct_knee = fit_limit(*direct_dc, reach=0.6)
     roll = float(abs(direct_gain[1])) / direct_slope
-    direct = describing_gain(direct_slope, direct_limit, lo_amplitude) * lo_amplitude * roll
+    direct = describing_gain(direct_slope, direct_limit, direct_knee, lo_amplitude) * lo_amplitude * roll
     return {
         "out_gain": high,
         "out_pole_hz": pole,
         "out_limit_v": limit,
+        "out_knee": knee,
         "direct_amp_v": direct,
         "direct_deg": math.degrees(cmath.phase(direct_gain[1])),
     }

@@ -52,7 +52,8 @@ module orphase_model #(
   real cell_lo2 [4][2];
   real cell_lo16[4][2];
 
-  // divider quadrature errors (rad), taken by the Q buses
+  // divider quadrature errors beyond those of the cells' drives (rad),
+  // taken by the Q buses
   real div_q2_err;
   real div_q16_err;
 
@@ -60,11 +61,12 @@ module orphase_model #(
   real rc_pole[3];
   real notch;
 
-  // output path: gain, pole (Hz) and compression level (V); channel 2
-  // amplitude at the pins (V) and its phase (rad)
+  // output path: gain, pole (Hz), and the level (V) and knee of its soft
+  // limit; channel 2 amplitude at the pins (V) and its phase (rad)
   real out_gain;
   real out_pole;
   real out_limit;
+  real out_knee;
   real direct_amp;
   real direct_phase;
 
@@ -74,6 +76,12 @@ module orphase_model #(
 
   string names[$];
   real   values[$];
+
+  function automatic bit known(input string key);
+    for (int i = 0; i < names.size(); i++)
+      if (names[i] == key) return 1'b1;
+    return 1'b0;
+  endfunction
 
   function automatic real param(input string key);
     for (int i = 0; i < names.size(); i++)
@@ -112,6 +120,7 @@ module orphase_model #(
     out_gain     = 1.0;
     out_pole     = 8.0e9;
     out_limit    = 2.0;
+    out_knee     = 2.0;
     direct_amp   = 0.3;
     direct_phase = 0.0;
     t_control    = 0.6e-9;
@@ -158,11 +167,14 @@ module orphase_model #(
       rc_pole[pole] = param($sformatf("rc_pole_%0d_hz", pole + 1));
     notch = param("notch_hz");
     if (VIEW == "pins") begin
-      div_q2_err   = param("div_q2_err_deg") * PI / 180.0;
-      div_q16_err  = param("div_q16_err_deg") * PI / 180.0;
+      // The cells carry the quadrature of the drives that they were measured
+      // with. A file from a divider run adds the divider's own errors.
+      if (known("div_q2_err_deg")) div_q2_err = param("div_q2_err_deg") * PI / 180.0;
+      if (known("div_q16_err_deg")) div_q16_err = param("div_q16_err_deg") * PI / 180.0;
       out_gain     = param("out_gain");
       out_pole     = param("out_pole_hz");
       out_limit    = param("out_limit_v");
+      out_knee     = param("out_knee");
       direct_amp   = param("direct_amp_v");
       direct_phase = param("direct_deg") * PI / 180.0;
     end
@@ -346,17 +358,13 @@ module orphase_model #(
   // ==========================================================================
   // Output path
   // ==========================================================================
-  // mux and buffer: gain with one pole, delay, and compression as
-  // out_limit * tanh(x / out_limit); channel 2 comes from f0/2 through the mux
+  // mux and buffer: gain with one pole, then x / (1 + |x/L|^k)^(1/k), which is
+  // linear and then flat at +-L; channel 2 comes from f0/2 through the mux
   real pole_state[2] = '{0.0, 0.0};
   real pole_in   [2] = '{0.0, 0.0};
 
-  function automatic real tanh(input real x);
-    real e;
-    if (x > 20.0) return 1.0;
-    if (x < -20.0) return -1.0;
-    e = $exp(2.0 * x);
-    return (e - 1.0) / (e + 1.0);
+  function automatic real soft_limit(input real x);
+    return x / ((1.0 + ($abs(x) / out_limit) ** out_knee) ** (1.0 / out_knee));
   endfunction
 
   function automatic real output_step(input int tank, input real tank_voltage, input real time_s);
@@ -375,7 +383,7 @@ module orphase_model #(
     direct_wave  = direct_amp * $cos(W2 * time_s + direct_phase
                                      - (tank ? PI / 2.0 + div_q2_err : 0.0));
     mixed = (1.0 - direct_share) * out_gain * pole_state[tank] + direct_share * direct_wave;
-    return out_limit * tanh(mixed / out_limit);
+    return soft_limit(mixed);
   endfunction
 
   // ==========================================================================

@@ -24,18 +24,20 @@ Iafqp  0 xcore.xfq_xp dc 0 ac 0.5 -90
 Iafqn  0 xcore.xfq_xn dc 0 ac 0.5 90
 
 .control
-save v(tip) v(tin) v(tqp) v(tqn) v(xcore.i16fp) v(xcore.i16fn) v(xcore.q16fp) v(xcore.q16fn)
+save v(tip) v(tin) v(tqp) v(tqn) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(xcore.i16fp) v(xcore.i16fn) v(xcore.q16fp) v(xcore.q16fn)
 tran 1p 48.4n 0 3p uic
 rusage time
 
 let tank_i = v(tip) - v(tin)
 let tank_q = v(tqp) - v(tqn)
+let lo_i = v(lo_i_p) - v(lo_i_n)
+let lo_q = v(lo_q_p) - v(lo_q_n)
 let gate_i = v(xcore.i16fp) - v(xcore.i16fn)
 let gate_q = v(xcore.q16fp) - v(xcore.q16fn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata cells.txt tank_i tank_q gate_i gate_q
+wrdata cells.txt tank_i tank_q lo_i lo_q gate_i gate_q
 
 echo "window i2_ch1 22.0e-9" > cells_marks.txt
 echo "window q2_ch1 29.1e-9" >> cells_marks.txt
