@@ -134,22 +134,23 @@ def test_output_path_pole_gain_and_limit():
     frequency = np.array([F2 - F16, F2, F2 + F16])
     tank_gain = 1.8 / (1.0 + 1j * frequency / 7e9)
     sweep = np.arange(-0.8, 0.805, 0.01)
-    tank_dc = (sweep, 0.9 * np.tanh(1.8 * sweep / 0.9))
+    tank_dc = (sweep, modelfit.soft_limit(1.8 * sweep, 0.9, 4.0))
     direct_gain = 2.0 / (1.0 + 1j * frequency / 9e9)
-    direct_dc = (sweep, 0.7 * np.tanh(2.0 * sweep / 0.7))
+    direct_dc = (sweep, modelfit.soft_limit(2.0 * sweep, 0.7, 3.0))
     values = modelfit.output_parameters((frequency, tank_gain), tank_dc, (frequency, direct_gain), direct_dc, 0.3)
     assert values["out_pole_hz"] == pytest.approx(7e9, rel=1e-3)
     assert values["out_gain"] == pytest.approx(1.8, rel=1e-3)
     assert values["out_limit_v"] == pytest.approx(0.9, rel=0.03)
-    expected = modelfit.describing_gain(2.0, 0.7, 0.3) * 0.3 * abs(direct_gain[1]) / 2.0
+    assert values["out_knee"] == pytest.approx(4.0, rel=0.05)
+    expected = modelfit.describing_gain(2.0, 0.7, 3.0, 0.3) * 0.3 * abs(direct_gain[1]) / 2.0
     assert values["direct_amp_v"] == pytest.approx(expected, rel=0.03)
     assert values["direct_amp_v"] < 0.7
 
 
 def test_describing_gain_of_a_hard_limit():
     # a limiter far into compression gives 4/pi of its level
-    assert modelfit.describing_gain(1000.0, 0.5, 1.0) == pytest.approx(4.0 / math.pi * 0.5, rel=0.01)
-    assert modelfit.describing_gain(1.0, 100.0, 0.01) == pytest.approx(1.0, rel=1e-4)
+    assert modelfit.describing_gain(1000.0, 0.5, 8.0, 1.0) == pytest.approx(4.0 / math.pi * 0.5, rel=0.01)
+    assert modelfit.describing_gain(1.0, 100.0, 2.0, 0.01) == pytest.approx(1.0, rel=1e-4)
 
 
 def test_flat_transfer_fails():
@@ -227,7 +228,7 @@ def ideal_amplitude(frequency, code):
     omega = 2 * math.pi * frequency
     impedance = 1.0 / (1.0 / 380.0 + 1j * omega * capacitance + 1.0 / (1j * omega * inductance))
     linear = 1.2e-3 * abs(impedance) / math.sqrt(1.0 + (frequency / 8e9) ** 2)
-    return 2.0 * math.tanh(linear / 2.0)
+    return modelfit.describing_gain(1.0, 2.0, 2.0, linear) * linear
 
 
 def run_search(tmp_path, parameters):
