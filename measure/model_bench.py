@@ -8,8 +8,8 @@ Runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 
 model: the cells and output path runs give the model its tank, cell,
 filter and output path parameters, the comparison run gives the
-transistors' pins with both mixers running, and the model is run on the
-same schedule. Prints the sideband rejection of
+transistors' tanks with both mixers running, and the model is run on the
+same schedule and compared at the tanks. Prints the sideband rejection of
 both and their difference (sbr_error_db).
 
 trim: the cells and output path runs at 27 C for the corner's process, and
@@ -92,7 +92,6 @@ def core_deck(env, title, schedule, temperature=None):
     if temperature is not None:
         lines.append(f".temp {temperature}")
     lines += [f".include {ROOT}/circuit/trim_table.spice",
-              f".include {ROOT}/benches/rx_quad.spice",
               f".include {ROOT}/benches/model/core_fixture.spice",
               f".include {ROOT}/benches/model/{schedule}.spice",
               ".csparam trim_code = {trim_code}"]
@@ -111,9 +110,7 @@ def ac_control(vlogic):
         lines += ["ac lin 81 3e9 5e9",
                   "let zi = v(tip) - v(tin)",
                   "let zq = v(tqp) - v(tqn)",
-                  "let pin_i = v(lo_i_p) - v(lo_i_n)",
-                  "let pin_q = v(lo_q_p) - v(lo_q_n)",
-                  f"wrdata tank_{code}.txt zi zq pin_i pin_q"]
+                  f"wrdata tank_{code}.txt zi zq"]
     lines += ["alter @iati[acmag] = 0", "alter @iatq[acmag] = 0",
               "alter @iafip[acmag] = 0.5", "alter @iafin[acmag] = 0.5",
               "alter @iafqp[acmag] = 0.5", "alter @iafqn[acmag] = 0.5",
@@ -143,11 +140,9 @@ def cells_run(env, folder, temperature=None):
                lomeas.read_marks(os.path.join(folder, "cells_marks.txt")) if kind == "window"]
     code = read_code(os.path.join(folder, "trim_code.txt"))
     sweeps = {}
-    paths = {}
     for k in range(8):
-        frequency, columns = modelfit.read_ac(os.path.join(folder, f"tank_{k}.txt"), ("zi", "zq", "pin_i", "pin_q"))
+        frequency, columns = modelfit.read_ac(os.path.join(folder, f"tank_{k}.txt"), ("zi", "zq"))
         sweeps[k] = (frequency, columns["zi"], columns["zq"])
-        paths[k] = (frequency, columns["pin_i"] / columns["zi"], columns["pin_q"] / columns["zq"])
     frequency, positive = modelfit.read_ac(os.path.join(folder, "filter_positive.txt"), ("hp",))
     other, negative = modelfit.read_ac(os.path.join(folder, "filter_negative.txt"), ("hn",))
     if len(other) != len(frequency):
@@ -155,11 +150,8 @@ def cells_run(env, folder, temperature=None):
     values = modelfit.core_parameters(table, windows, sweeps, code,
                                       (frequency, positive["hp"], negative["hn"]))
 
-    # output path: tank to pins in the same run, compression and channel 2
-    # from the output path run
-    tank_dc, direct_ac, direct_dc, cpu_out = outpath_run(env, folder, temperature)
-    values.update(modelfit.output_parameters(modelfit.channel_gains(*paths[code]), tank_dc,
-                                             direct_ac, direct_dc, LO_AMPLITUDE))
+    tank_ac, tank_dc, direct_ac, direct_dc, cpu_out = outpath_run(env, folder, temperature)
+    values.update(modelfit.output_parameters(tank_ac, tank_dc, direct_ac, direct_dc, LO_AMPLITUDE))
     return values, code, cpu + cpu_out
 
 
@@ -225,18 +217,18 @@ def model_bench(env):
     # transistors
     lines = core_deck(env, "Orphase model: comparison run", "compare")
     cpu_compare = run_deck(folder, "compare", lines)
-    transistors = images(lomeas.read_table(os.path.join(folder, "compare.txt")), ("lo_i", "lo_q"))
+    transistors = images(lomeas.read_table(os.path.join(folder, "compare.txt")), ("tank_i", "tank_q"))
 
-    # model, at the pins
-    binary = compile_model(folder, MODEL_SOURCES, "model_tb", {"PARAMS": parameters, "VIEW": "pins"})
+    # model, at the tanks
+    binary = compile_model(folder, MODEL_SOURCES, "model_tb", {"PARAMS": parameters, "VIEW": "tank"})
     run_model(folder, binary, [f"+out={os.path.join(folder, 'model.txt')}", f"+trim={code}"])
     model = images(lomeas.read_table(os.path.join(folder, "model.txt")), ("lo_i", "lo_q"))
 
     figures = {}
     for channel, _ in WINDOWS:
-        for output in ("lo_i", "lo_q"):
-            figures[f"{channel}_{output}_image_dbc"] = transistors[(channel, output)]
-            figures[f"{channel}_{output}_model_image_dbc"] = model[(channel, output)]
+        for tank, output in (("tank_i", "lo_i"), ("tank_q", "lo_q")):
+            figures[f"{channel}_{tank}_image_dbc"] = transistors[(channel, tank)]
+            figures[f"{channel}_{tank}_model_image_dbc"] = model[(channel, output)]
     worst_transistors = max(transistors.values())
     worst_model = max(model.values())
     figures["image_dbc"] = worst_transistors
@@ -248,7 +240,7 @@ def model_bench(env):
 
 
 def outpath_run(env, folder, temperature):
-    """DC transfers of both paths and the f0/2 path's gain, and the CPU time."""
+    """Gain and DC transfer of both paths, and the CPU time."""
     lines = ["Orphase model: output path",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}"]
@@ -257,10 +249,12 @@ def outpath_run(env, folder, temperature):
     lines += [f".include {ROOT}/benches/rx_quad.spice",
               f".include {ROOT}/benches/model/outpath.spice"]
     cpu = run_deck(folder, "outpath", lines)
+    tank_ac = modelfit.read_ac(os.path.join(folder, "outpath_tank_ac.txt"), ("gain",))
     direct_ac = modelfit.read_ac(os.path.join(folder, "outpath_direct_ac.txt"), ("gain",))
     tank_dc = modelfit.read_sweep(os.path.join(folder, "outpath_tank_dc.txt"), "out")
     direct_dc = modelfit.read_sweep(os.path.join(folder, "outpath_direct_dc.txt"), "out")
-    return tank_dc, (direct_ac[0], direct_ac[1]["gain"]), direct_dc, cpu
+    return ((tank_ac[0], tank_ac[1]["gain"]), tank_dc, (direct_ac[0], direct_ac[1]["gain"]),
+            direct_dc, cpu)
 
 
 SEARCH_FIGURES = ("search_code", "search_balance_db", "code0_ch1_mvppd", "code0_ch3_mvppd",

@@ -90,6 +90,29 @@ def cell_voltages(table, windows):
     return found
 
 
+def carrier_corrections(table, windows, voltages):
+    """Each mixer's carrier with both buses running over the sum of its cells alone.
+
+    The cells are taken at half the tank swing, one bus at a time. This ratio,
+    one a tank and channel, scales the wanted sideband of both cells to the
+    full swing; the unwanted sideband stays as the cells gave it.
+    """
+    time = lomeas.column(table, "time")
+    starts = dict(windows)
+    corrections = {}
+    for channel, window, frequency in (("ch1", "both_ch1", LOWER), ("ch3", "both_ch3", UPPER)):
+        if window not in starts:
+            raise MeasureError(f"no window '{window}'")
+        side = 0 if frequency == UPPER else 1
+        for tank, cells in (("tank_i", ("ii", "iq")), ("tank_q", ("qi", "qq"))):
+            both = phasor(time, lomeas.column(table, tank), starts[window], frequency)
+            alone = sum(voltages[(cell, channel)][side] for cell in cells)
+            if abs(alone) == 0.0:
+                raise MeasureError(f"{tank} {channel}: no carrier from the cells alone")
+            corrections[(tank, channel)] = both / alone
+    return corrections
+
+
 def decompose(upper, lower):
     """Amplitudes and f0/2 and f0/16 phases (degrees) of a cell's two sidebands.
 
@@ -260,10 +283,20 @@ def core_parameters(table, windows, tank_sweeps, trim_code, filter_sweep):
             values[f"tank_{tank}_l_{code}"] = l
             values[f"tank_{tank}_r_{code}"] = r
 
-    # cell currents: tank voltage over the fitted tank at the run's code
+    # cell currents: tank voltage over the fitted tank at the run's code,
+    # the wanted sideband at the full swing
     voltages = cell_voltages(table, windows)
+    corrections = carrier_corrections(table, windows, voltages)
+    for (tank_name, channel), ratio in corrections.items():
+        values[f"swing_{tank_name}_{channel}_db"] = 20.0 * math.log10(abs(ratio))
+        values[f"swing_{tank_name}_{channel}_deg"] = math.degrees(cmath.phase(ratio))
     for (cell, state), (upper, lower) in voltages.items():
         tank = "i" if cell in ("ii", "iq") else "q"
+        tank_name = "tank_" + tank
+        if state == "ch3":
+            upper = upper * corrections[(tank_name, state)]
+        else:
+            lower = lower * corrections[(tank_name, state)]
         parameters = tanks[(tank, trim_code)]
         current_upper = upper * tank_admittance(parameters, UPPER)
         current_lower = lower * tank_admittance(parameters, LOWER)
@@ -337,27 +370,6 @@ def describing_gain(gain, level, knee, amplitude):
     phase = np.linspace(0.0, 2.0 * np.pi, 512, endpoint=False)
     wave = soft_limit(gain * amplitude * np.sin(phase), level, knee)
     return float(2.0 * np.mean(wave * np.sin(phase)) / amplitude)
-
-
-def channel_gains(frequency, path_i, path_q):
-    """Tank-to-pin gain at channels 1, 2 and 3, the mean of both outputs.
-
-    The sweep's points are interpolated in magnitude and phase.
-    """
-    frequency = np.asarray(frequency, dtype=float)
-    targets = np.array([F2 - F16, F2, F2 + F16])
-    if targets.min() < frequency.min() or targets.max() > frequency.max():
-        raise MeasureError("the output path sweep does not reach the channels")
-    gains = []
-    for target in targets:
-        values = []
-        for path in (path_i, path_q):
-            path = np.asarray(path, dtype=complex)
-            magnitude = np.interp(target, frequency, np.abs(path))
-            phase = np.interp(target, frequency, np.unwrap(np.angle(path)))
-            values.append(magnitude * np.exp(1j * phase))
-        gains.append((values[0] + values[1]) / 2.0)
-    return targets, np.array(gains)
 
 
 def output_parameters(tank_ac, tank_dc, direct_ac, direct_dc, lo_amplitude):

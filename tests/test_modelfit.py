@@ -43,20 +43,36 @@ def test_decompose_without_a_sideband_fails():
         modelfit.decompose(1e-3, 0.0)
 
 
-def cell_table(phasors):
-    """Tanks with the given upper and lower phasors in each cell window."""
-    time = np.arange(0.0, 49e-9, 0.5e-12)
-    marks = [("i2_ch1", 22.0e-9), ("q2_ch1", 29.1e-9), ("q2_ch3", 37.2e-9), ("i2_ch3", 44.3e-9)]
+MARKS = [("both_ch1", 22.0e-9), ("i2_ch1", 28.5e-9), ("q2_ch1", 35.0e-9),
+         ("q2_ch3", 43.0e-9), ("i2_ch3", 49.5e-9), ("both_ch3", 56.0e-9)]
+
+
+def cell_table(phasors, swing=1.0):
+    """Tanks with the given phasors in each cell window; with both buses the
+    cells' sum, its wanted sideband times swing."""
+    time = np.arange(0.0, 60.1e-9, 0.5e-12)
     columns = {"tank_i": np.zeros_like(time), "tank_q": np.zeros_like(time)}
-    for (window, tank), key in modelfit.CELL_WINDOWS.items():
-        start = dict(marks)[window]
+
+    def place(tank, start, upper, lower):
         inside = (time >= start - 1e-9) & (time <= start + lomeas.T_REP + 1e-9)
-        upper, lower = phasors[key]
         wave = (upper * np.exp(2j * np.pi * (F2 + F16) * time)
                 + lower * np.exp(2j * np.pi * (F2 - F16) * time)).real
         columns[tank][inside] = wave[inside]
+
+    starts = dict(MARKS)
+    for (window, tank), key in modelfit.CELL_WINDOWS.items():
+        place(tank, starts[window], *phasors[key])
+    for channel in ("ch1", "ch3"):
+        for tank, cells in (("tank_i", ("ii", "iq")), ("tank_q", ("qi", "qq"))):
+            upper = sum(phasors[(cell, channel)][0] for cell in cells)
+            lower = sum(phasors[(cell, channel)][1] for cell in cells)
+            if channel == "ch3":
+                upper = upper * swing
+            else:
+                lower = lower * swing
+            place(tank, starts[f"both_{channel}"], upper, lower)
     table = {"time": time, **columns}
-    return table, marks
+    return table, MARKS
 
 
 def test_cell_phasors_refer_to_time_zero():
@@ -73,6 +89,21 @@ def test_cell_windows_missing_fails():
     table, marks = cell_table({key: (0.1, 0.1) for key in modelfit.CELL_WINDOWS.values()})
     with pytest.raises(MeasureError):
         modelfit.cell_voltages(table, marks[:3])
+    voltages = modelfit.cell_voltages(table, marks)
+    with pytest.raises(MeasureError):
+        modelfit.carrier_corrections(table, marks[1:], voltages)
+
+
+@pytest.mark.parametrize("swing", [1.04 * cmath.exp(0.02j), 0.97])
+def test_carrier_correction_of_the_full_swing(swing):
+    rng = np.random.default_rng(5)
+    phasors = {key: (0.1 * cmath.exp(2j * math.pi * rng.random()), 0.1 * cmath.exp(2j * math.pi * rng.random()))
+               for key in modelfit.CELL_WINDOWS.values()}
+    table, marks = cell_table(phasors, swing)
+    voltages = modelfit.cell_voltages(table, marks)
+    corrections = modelfit.carrier_corrections(table, marks, voltages)
+    for ratio in corrections.values():
+        assert abs(ratio - swing) < 2e-3
 
 
 # ----------------------------------------------------------------------------

@@ -10,18 +10,16 @@ Venvq  env_q2 0    dc 0 pwl(0 0 2n 1)
 Vsel   sel    0    dc 0 pwl(0 0 30.2n 0 30.25n 1)
 
 .control
-save v(tip) v(tin) v(tqp) v(tqn) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
+save v(tip) v(tin) v(tqp) v(tqn)
 tran 1p 40.2n 0 3p uic
 rusage time
 
 let tank_i = v(tip) - v(tin)
 let tank_q = v(tqp) - v(tqn)
-let lo_i = v(lo_i_p) - v(lo_i_n)
-let lo_q = v(lo_q_p) - v(lo_q_n)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata compare.txt tank_i tank_q lo_i lo_q
+wrdata compare.txt tank_i tank_q
 
 echo "window ch1 26.0e-9" > compare_marks.txt
 echo "window ch3 36.0e-9" >> compare_marks.txt

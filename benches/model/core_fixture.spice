@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* core_fixture.spice   Drawn core with drives, coils and output paths
+* core_fixture.spice   Drawn core with drives, coils and loads
 * ----------------------------------------------------------------------------
 * Every kit device of the model runs sits in this file, so the comparison run
 * and the parameter runs draw the same mismatch in the same order. The decks
@@ -67,7 +67,7 @@ Vtrim1 trim1 0     {vlogic*trim_bit1}
 Vtrim2 trim2 0     {vlogic*trim_bit2}
 
 * ============================================================================
-* core, coils and output paths
+* core, coils and multiplexer inputs
 * ============================================================================
 Xcore  vcc 0 vbn i2p i2n q2p q2n i16p i16n q16p q16n sb sbb trim0 trim1 trim2
 +      tip tin tqp tqn ssb_core
@@ -78,18 +78,19 @@ Cwtin  tin   0     20f                                   ; estimated wire load, 
 Cwtqp  tqp   0     20f                                   ; estimated wire load, tank to coil and mux
 Cwtqn  tqn   0     20f                                   ; estimated wire load, tank to coil and mux
 
-* output multiplexers with the tanks selected, buffers, receive quads
-Vdir   dirs  0     0
-Vdirb  dirbs 0     {vdd}
-Rdir   dirs  dir   500
-Rdirb  dirbs dirb  500
-Xmux_i vcc 0 vbn i2p i2n tip tin dir dirb mip min lomux
-Xmux_q vcc 0 vbn q2p q2n tqp tqn dir dirb mqp mqn lomux
-Xbuf_i vcc 0 vbn mip min lo_i_p lo_i_n outbuf
-Xbuf_q vcc 0 vbn mqp mqn lo_q_p lo_q_n outbuf
-Vrx    vrx   0     dc 2.5 pwl(0 0 2n 2.5)
-Xrx_i  vrx 0 lo_i_p lo_i_n rx_quad
-Xrx_q  vrx 0 lo_q_p lo_q_n rx_quad
+* multiplexer inputs
+XEip   vcc tip eip 0 npn13G2 Nx=1
+XEin   vcc tin ein 0 npn13G2 Nx=1
+XEqp   vcc tqp eqp 0 npn13G2 Nx=1
+XEqn   vcc tqn eqn 0 npn13G2 Nx=1
+REip   eip 0 1.6k
+REin   ein 0 1.6k
+REqp   eqp 0 1.6k
+REqn   eqn 0 1.6k
+CEip   eip 0 50f
+CEin   ein 0 50f
+CEqp   eqp 0 50f
+CEqn   eqn 0 50f
 
 .option method=gear reltol=1e-4
 .option warn=1 maxwarns=1000000

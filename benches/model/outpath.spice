@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 * The tank inputs sit at vcc through 150 ohm and the f0/2 inputs at
 * vcc - 0.15 V through 100 ohm, as in the whole circuit. Each pin pair drives
-* a replica receive quad. The DC sweeps give the compression of each
-* selected path, and the AC run the gain of the f0/2 path.
+* a replica receive quad. The AC runs give the gain at the channel
+* frequencies, and the DC sweeps the compression of each selected path.
 
 Vvcc   vcc    0    {vdd}
 Vrx    vrx    0    2.5
@@ -40,9 +40,13 @@ Xquad  vrx 0 pinp pinn rx_quad
 .csparam supply = {vdd}
 
 .control
+op
+ac lin 3 3494.4e6 4492.8e6
+let gain = v(pinp) - v(pinn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+wrdata outpath_tank_ac.txt gain
 dc vtank -0.8 0.8 0.01
 let out = v(pinp) - v(pinn)
 wrdata outpath_tank_dc.txt out
