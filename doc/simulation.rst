@@ -174,10 +174,11 @@ benches use, build/pex/ssb_core.spice. Both configurations name that file
 as the core's own extraction, and sign-off matches it to the schematic
 again before each run.
 
-Magic gives each gate finger of a MOS PCell a device of its own, 1306 in
-all. merge_fingers.py joins each set of parallel fingers (same model, gate,
-bulk, width, length and channel nets in either order) into one instance
-with m set to the count, 59 in all. The kit's model scales the currents,
+Magic gives each gate finger of a MOS PCell a device of its own, 1426 in
+the present layout. merge_fingers.py joins each set of parallel fingers
+(same model, gate, bulk, width, length and channel nets in either order)
+into one instance with m set to the count, 64 in all (1306 fingers into 59
+instances in the layout of commit 55c4151, compared below). The kit's model scales the currents,
 charges and mismatch of an instance by m as for separate fingers, and the
 junction areas are kept on the net where Magic found them. Every
 capacitor, resistor, HBT and MIM passes through unchanged.

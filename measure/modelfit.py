@@ -341,13 +341,20 @@ def soft_limit(x, level, knee):
 
 
 def fit_limit(sweep, output, reach):
-    """Gain, level and knee of g*x through soft_limit, fitted to a DC transfer within +-reach."""
+    """Gain, level and knee of g*x through soft_limit, fitted to a DC transfer within +-reach.
+
+    The fit takes the odd part of the transfer, so an offset does not count
+    as compression.
+    """
     sweep = np.asarray(sweep, dtype=float)
     output = np.asarray(output, dtype=float)
     keep = np.abs(sweep) <= reach
     if keep.sum() < 10:
         raise MeasureError("DC sweep too short")
-    x, y = sweep[keep], output[keep] - np.interp(0.0, sweep, output)
+    # the odd part, free of the offsets that mismatch gives the path
+    x = sweep[keep]
+    order = np.argsort(sweep)
+    y = (output[keep] - np.interp(-x, sweep[order], output[order])) / 2.0
     small = np.abs(x) <= reach / 8
     slope = np.polyfit(x[small], y[small], 1)[0]
     if slope == 0.0:

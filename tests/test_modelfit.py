@@ -184,6 +184,14 @@ def test_describing_gain_of_a_hard_limit():
     assert modelfit.describing_gain(1.0, 100.0, 2.0, 0.01) == pytest.approx(1.0, rel=1e-4)
 
 
+@pytest.mark.parametrize("offset", [0.011, -0.02])
+def test_limit_fit_ignores_an_offset(offset):
+    sweep = np.arange(-0.8, 0.805, 0.01)
+    output = modelfit.soft_limit(1.5 * (sweep - 0.004), 0.67, 4.5) + offset
+    gain, level, knee = modelfit.fit_limit(sweep, output, 0.6)
+    assert gain == pytest.approx(1.5, rel=0.02) and level == pytest.approx(0.67, rel=0.03)
+
+
 def test_flat_transfer_fails():
     sweep = np.arange(-0.8, 0.805, 0.01)
     with pytest.raises(MeasureError):
