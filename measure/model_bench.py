@@ -6,10 +6,10 @@
 
 Runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 
-model: the cells and output path runs give the model its tank, cell,
-filter and output path parameters, the comparison run gives the
-transistors' tanks with both mixers running, and the model is run on the
-same schedule and compared at the tanks. Prints the sideband rejection of
+model: two runs with one f0/2 bus each and the output path run give the
+model its tank, cell, filter and output path parameters, the comparison
+run gives the transistors' tanks with both buses running, and the model is
+run on the same schedule and compared at the tanks. Prints the sideband rejection of
 both and their difference (sbr_error_db).
 
 trim: the cells and output path runs at 27 C for the corner's process, and
@@ -126,19 +126,8 @@ def ac_control(vlogic):
     return lines
 
 
-def cells_run(env, folder, temperature=None):
-    """Core and output path parameters from the cells and output path runs.
-
-    Returns (values, trim code, CPU seconds).
-    """
-    vlogic = float(env["SIGNOFF_VLOGIC"])
-    lines = core_deck(env, "Orphase model: one LO bus at a time", "cells", temperature)
-    cpu = run_deck(folder, "cells", lines + ac_control(vlogic))
-
-    table = lomeas.read_table(os.path.join(folder, "cells.txt"))
-    windows = [(name, start) for kind, name, start in
-               lomeas.read_marks(os.path.join(folder, "cells_marks.txt")) if kind == "window"]
-    code = read_code(os.path.join(folder, "trim_code.txt"))
+def ac_results(folder):
+    """Tank sweeps at every code, the f0/16 path sweeps, and the run's trim code."""
     sweeps = {}
     for k in range(8):
         frequency, columns = modelfit.read_ac(os.path.join(folder, f"tank_{k}.txt"), ("zi", "zq"))
@@ -147,12 +136,52 @@ def cells_run(env, folder, temperature=None):
     other, negative = modelfit.read_ac(os.path.join(folder, "filter_negative.txt"), ("hn",))
     if len(other) != len(frequency):
         raise MeasureError("filter sweeps differ")
-    values = modelfit.core_parameters(table, windows, sweeps, code,
-                                      (frequency, positive["hp"], negative["hn"]))
+    code = read_code(os.path.join(folder, "trim_code.txt"))
+    return sweeps, (frequency, positive["hp"], negative["hn"]), code
 
-    tank_ac, tank_dc, direct_ac, direct_dc, cpu_out = outpath_run(env, folder, temperature)
+
+def output_path(env, folder, temperature, values):
+    """Add the output path's parameters; return the CPU time of its run."""
+    tank_ac, tank_dc, direct_ac, direct_dc, cpu = outpath_run(env, folder, temperature)
     values.update(modelfit.output_parameters(tank_ac, tank_dc, direct_ac, direct_dc, LO_AMPLITUDE))
-    return values, code, cpu + cpu_out
+    return cpu
+
+
+def cells_run(env, folder, temperature=None):
+    """Parameters from the cells run (one bus at a time, then both) and the
+    output path run; returns (values, trim code, CPU seconds)."""
+    vlogic = float(env["SIGNOFF_VLOGIC"])
+    lines = core_deck(env, "Orphase model: one LO bus at a time", "cells", temperature)
+    cpu = run_deck(folder, "cells", lines + ac_control(vlogic))
+
+    table = lomeas.read_table(os.path.join(folder, "cells.txt"))
+    windows = [(name, start) for kind, name, start in
+               lomeas.read_marks(os.path.join(folder, "cells_marks.txt")) if kind == "window"]
+    sweeps, filter_sweep, code = ac_results(folder)
+    voltages = modelfit.cell_voltages(table, windows)
+    corrections = modelfit.carrier_corrections(table, windows, voltages)
+    values = modelfit.core_parameters(voltages, corrections, sweeps, code, filter_sweep)
+    cpu += output_path(env, folder, temperature, values)
+    return values, code, cpu
+
+
+def bus_runs(env, folder):
+    """Parameters from the two bus runs on the comparison schedule and the
+    output path run; returns (values, trim code, CPU seconds)."""
+    vlogic = float(env["SIGNOFF_VLOGIC"])
+    cpu = 0.0
+    tables = {}
+    for bus in ("i2", "q2"):
+        lines = core_deck(env, f"Orphase model: the {bus} bus alone", f"bus_{bus}")
+        if bus == "i2":
+            lines += ac_control(vlogic)
+        cpu += run_deck(folder, f"bus_{bus}", lines)
+        tables[bus] = lomeas.read_table(os.path.join(folder, f"bus_{bus}.txt"))
+    sweeps, filter_sweep, code = ac_results(folder)
+    voltages = modelfit.bus_voltages(tables)
+    values = modelfit.core_parameters(voltages, None, sweeps, code, filter_sweep)
+    cpu += output_path(env, folder, None, values)
+    return values, code, cpu
 
 
 def read_code(path):
@@ -191,7 +220,7 @@ def run_model(folder, binary, arguments):
 # Sideband rejection
 # ----------------------------------------------------------------------------
 
-WINDOWS = (("ch1", 26.0e-9), ("ch3", 36.0e-9))
+WINDOWS = modelfit.COMPARE_WINDOWS
 
 
 def images(table, outputs):
@@ -210,7 +239,7 @@ def images(table, outputs):
 def model_bench(env):
     folder = env["SIGNOFF_DIR"]
     spiceinit(folder)
-    values, code, cpu_cells = cells_run(env, folder)
+    values, code, cpu_cells = bus_runs(env, folder)
     parameters = os.path.join(folder, "model_params.txt")
     modelfit.write_parameters(parameters, values)
 

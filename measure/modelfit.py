@@ -90,6 +90,33 @@ def cell_voltages(table, windows):
     return found
 
 
+# bus run and tank: the cell alone in that tank (compare.spice's windows)
+BUS_CELLS = {
+    ("i2", "tank_i"): "ii",
+    ("i2", "tank_q"): "qq",
+    ("q2", "tank_i"): "iq",
+    ("q2", "tank_q"): "qi",
+}
+
+COMPARE_WINDOWS = (("ch1", 26.0e-9), ("ch3", 36.0e-9))
+
+
+def bus_voltages(tables):
+    """Upper and lower sideband tank phasors of each cell, from the two bus runs.
+
+    tables maps "i2" and "q2" to the tables of the runs with that bus alone.
+    """
+    found = {}
+    for (bus, tank), cell in BUS_CELLS.items():
+        if bus not in tables:
+            raise MeasureError(f"no run of the {bus} bus")
+        time = lomeas.column(tables[bus], "time")
+        value = lomeas.column(tables[bus], tank)
+        for state, start in COMPARE_WINDOWS:
+            found[(cell, state)] = (phasor(time, value, start, UPPER), phasor(time, value, start, LOWER))
+    return found
+
+
 def carrier_corrections(table, windows, voltages):
     """Each mixer's carrier with both buses running over the sum of its cells alone.
 
@@ -209,7 +236,7 @@ def notch_frequency(frequency, positive, negative):
     return float(math.exp(-b / (2.0 * a)))
 
 
-def fit_poles(frequency, positive, notch, low=100e6, high=4e9):
+def fit_poles(frequency, positive, notch, low=100e6, high=3e9):
     """Three real poles (Hz), fitted to the positive-sequence magnitude less the notch's."""
     frequency = np.asarray(frequency, dtype=float)
     keep = (frequency >= low) & (frequency <= high)
@@ -262,12 +289,14 @@ def write_parameters(path, values):
             handle.write(f"{name} {value:.9e}\n")
 
 
-def core_parameters(table, windows, tank_sweeps, trim_code, filter_sweep):
-    """Every tank, cell and filter parameter of the model from the cells run.
+def core_parameters(voltages, corrections, tank_sweeps, trim_code, filter_sweep):
+    """Every tank, cell and filter parameter of the model.
 
-    tank_sweeps maps each code to (frequency, impedance of tank I, of tank Q);
-    filter_sweep is (frequency, positive-sequence and negative-sequence
-    responses of the I16 gate).
+    voltages maps (cell, state) to its upper and lower tank phasors;
+    corrections, where given, maps (tank, channel) to the full-swing ratio of
+    the wanted sideband; tank_sweeps maps each code to (frequency, impedance
+    of tank I, of tank Q); filter_sweep is (frequency, positive-sequence and
+    negative-sequence responses of the I16 gate).
     """
     values = {}
     tanks = {}
@@ -283,20 +312,18 @@ def core_parameters(table, windows, tank_sweeps, trim_code, filter_sweep):
             values[f"tank_{tank}_l_{code}"] = l
             values[f"tank_{tank}_r_{code}"] = r
 
-    # cell currents: tank voltage over the fitted tank at the run's code,
-    # the wanted sideband at the full swing
-    voltages = cell_voltages(table, windows)
-    corrections = carrier_corrections(table, windows, voltages)
-    for (tank_name, channel), ratio in corrections.items():
+    # cell currents: tank voltage over the fitted tank at the run's code
+    for (tank_name, channel), ratio in (corrections or {}).items():
         values[f"swing_{tank_name}_{channel}_db"] = 20.0 * math.log10(abs(ratio))
         values[f"swing_{tank_name}_{channel}_deg"] = math.degrees(cmath.phase(ratio))
     for (cell, state), (upper, lower) in voltages.items():
         tank = "i" if cell in ("ii", "iq") else "q"
         tank_name = "tank_" + tank
-        if state == "ch3":
-            upper = upper * corrections[(tank_name, state)]
-        else:
-            lower = lower * corrections[(tank_name, state)]
+        if corrections:
+            if state == "ch3":
+                upper = upper * corrections[(tank_name, state)]
+            else:
+                lower = lower * corrections[(tank_name, state)]
         parameters = tanks[(tank, trim_code)]
         current_upper = upper * tank_admittance(parameters, UPPER)
         current_lower = lower * tank_admittance(parameters, LOWER)

@@ -94,6 +94,34 @@ def test_cell_windows_missing_fails():
         modelfit.carrier_corrections(table, marks[1:], voltages)
 
 
+def test_bus_runs_give_each_cell_in_each_state():
+    rng = np.random.default_rng(9)
+    time = np.arange(20e-9, 40.2e-9, 0.5e-12)
+    expected = {}
+    tables = {}
+    for bus in ("i2", "q2"):
+        columns = {"time": time}
+        for tank in ("tank_i", "tank_q"):
+            cell = modelfit.BUS_CELLS[(bus, tank)]
+            wave = np.zeros_like(time)
+            for state, start in modelfit.COMPARE_WINDOWS:
+                upper = 0.1 * cmath.exp(2j * math.pi * rng.random())
+                lower = 0.07 * cmath.exp(2j * math.pi * rng.random())
+                expected[(cell, state)] = (upper, lower)
+                inside = (time >= start - 1e-9) & (time <= start + lomeas.T_REP + 1e-9)
+                part = (upper * np.exp(2j * np.pi * (F2 + F16) * time)
+                        + lower * np.exp(2j * np.pi * (F2 - F16) * time)).real
+                wave[inside] = part[inside]
+            columns[tank] = wave
+        tables[bus] = columns
+    found = modelfit.bus_voltages(tables)
+    assert set(found) == set(expected)
+    for key, (upper, lower) in expected.items():
+        assert abs(found[key][0] - upper) < 1e-4 and abs(found[key][1] - lower) < 1e-4
+    with pytest.raises(MeasureError):
+        modelfit.bus_voltages({"i2": tables["i2"]})
+
+
 @pytest.mark.parametrize("swing", [1.04 * cmath.exp(0.02j), 0.97])
 def test_carrier_correction_of_the_full_swing(swing):
     rng = np.random.default_rng(5)

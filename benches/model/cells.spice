@@ -8,22 +8,11 @@
 *   both ch1  22.0 ns    i2 ch1  28.5 ns    q2 ch1  35.0 ns
 *   q2 ch3    43.0 ns    i2 ch3  49.5 ns    both ch3  56.0 ns
 * The AC runs that follow (measure/model_bench.py) take the tank impedance at
-* each trim code and the f0/16 path from the limiter collectors to the
-* lower-pair gates. Their sources are zero in the transient.
+* each trim code and the f0/16 path (core_fixture.spice).
 
 Venvi  env_i2 0    dc 0 pwl(0 0 2n 1 32.55n 1 32.65n 0 47.05n 0 47.15n 1)
 Venvq  env_q2 0    dc 0 pwl(0 0 2n 1 26.05n 1 26.15n 0 32.55n 0 32.65n 1 47.05n 1 47.15n 0 53.55n 0 53.65n 1)
 Vsel   sel    0    dc 0 pwl(0 0 39.05n 0 39.1n 1)
-
-* tank impedance, 1 A differential into each tank
-Iati   tin   tip   dc 0 ac 1
-Iatq   tqn   tqp   dc 0 ac 1
-
-* f0/16 path, a positive-sequence current into the limiter collectors
-Iafip  0 xcore.xfi_xp dc 0 ac 0.5
-Iafin  0 xcore.xfi_xn dc 0 ac 0.5 180
-Iafqp  0 xcore.xfq_xp dc 0 ac 0.5 -90
-Iafqn  0 xcore.xfq_xn dc 0 ac 0.5 90
 
 .control
 save v(tip) v(tin) v(tqp) v(tqn) v(xcore.i16fp) v(xcore.i16fn) v(xcore.q16fp) v(xcore.q16fn)

@@ -92,5 +92,14 @@ CEin   ein 0 50f
 CEqp   eqp 0 50f
 CEqn   eqn 0 50f
 
+* AC sources, zero in the transient: 1 A differential into each tank, and a
+* positive-sequence current into the limiter collectors of the f0/16 path
+Iati   tin   tip   dc 0 ac 1
+Iatq   tqn   tqp   dc 0 ac 1
+Iafip  0 xcore.xfi_xp dc 0 ac 0.5
+Iafin  0 xcore.xfi_xn dc 0 ac 0.5 180
+Iafqp  0 xcore.xfq_xp dc 0 ac 0.5 -90
+Iafqn  0 xcore.xfq_xn dc 0 ac 0.5 90
+
 .option method=gear reltol=1e-4
 .option warn=1 maxwarns=1000000
