@@ -57,8 +57,8 @@ finding in this repository now, or the later work that will.
      - An 8.4% trim span left fast_cold 1.0 to 1.2% detuned, up to 1.9 dB of
        channel imbalance.
      - LSB of 1.6% (span 11.2%), typical near code 3, loaded Q near 6.
-     - trim bank in ssb_core; balance row; the trim bench (later) prints codes
-       0 and 7
+     - trim bank in ssb_core; balance row; the trim bench prints codes 0 and 7
+       at every corner (trim_table row)
    * - 6
      - major
      - Typical RC poles were used for the spur budget. At fast_cold the
@@ -73,14 +73,15 @@ finding in this repository now, or the later work that will.
      - Emitter-degenerated mux and buffer, under 1 dB compression at the
        slow_hot tank swing.
      - lomux and outbuf circuits; outpath block bench (compression_db); balance
-       row; model row (later)
+       row; model_agreement and trim_table rows
    * - 8
      - major
      - No port shows a single Gilbert cell's gain, and the kit draws mismatch
        in netlist order.
-     - The model takes mismatch-dependent parameters from the same netlist,
-       corner and seed.
-     - model bench (later)
+     - The model takes each cell's gain and phase from a run that drives one
+       LO bus at a time, in the same netlist, draw order, corner and seed as
+       the run that it is compared with.
+     - model bench, model_agreement row
    * - 9
      - major
      - At 8 CPU minutes a run, the locked rows needed 45 minutes of CI.
@@ -111,32 +112,32 @@ Each was checked against the design as built, with the result below.
      - Only the image row runs on the extracted core, so 60 fF of extra wiring
        per tank node (1.9% of centre frequency, 1.8 dB of balance) would pass
        unseen.
-     - Not built yet. Once the core is drawn it gets its layout key in the
-       sign-off configuration, so every whole-circuit bench and every block
-       run of the trim search simulates its extracted netlist.
-     - pending item ssb_core_layout
+     - Built. ssb_core has its layout key in the sign-off configuration, so
+       every whole-circuit bench and the model and trim runs simulate its
+       extracted netlist.
+     - layout key of ssb_core; every whole-circuit row; trim_table row
    * - 2
      - An asynchronous select can be caught by the two retiming flops on
        different clk16 edges, giving channel 3 for 2 ns on a 2 to 1 hop.
      - clk16 is brought out as a pin, and chan1 and chan0 must be launched
        from it within the setup and hold window that the datasheet gives. The
-       hop bench launches the select from clk16. Constraining these inputs in
-       the logic flow comes with the flow.
-     - hop bench; pending item logic_flow
+       hop bench launches the select from clk16, and the flow script
+       constrains both as inputs launched from clk16.
+     - hop bench; logic_bench and logic_slack rows
    * - 3
      - The transistors replay a hand-kept trim table, and nothing holds it to
        the search, so a broken search passes CI.
-     - Not built yet. The trim bench must fail on a missing search result, and
-       a project row holds the absolute table error to 0 at every corner.
-     - pending item trim_search
+     - Built. The trim bench fails when the search prints no code, and the own
+       row trim_table holds the table error to 0 at every corner. The planted
+       fault coil_inductance moves the search away from the table.
+     - trim_table row; fault coil_inductance
    * - 4
      - The model is compared with the same whole-circuit run that supplies its
        gain and phase, so a wrong block characterisation still agrees.
-     - Not built yet. Mismatch-dependent parameters will come from block
-       benches that instantiate the full netlist in the same order and seed but
-       exercise one block, and the whole-circuit run is used only for the
-       comparison.
-     - pending item model
+     - Built. The cells run drives one f0/2 bus at a time through the core in
+       the same fixture, draw order and seed as the comparison run, and the
+       comparison run is a separate simulation used for nothing else.
+     - model_agreement row
 
 3 Review of the first cut as built
 ==================================

@@ -302,3 +302,56 @@ schematic. No figure comes from a model.
      - The 4 ns filter left the limiter current rising through the window
        at 20 ns, so the window held a ramp, not ripple.
      - Not used in that form (section 3 of doc/design_review.rst).
+
+3 Real-number model
+===================
+
+Each failure below was seen in the model and trim benches
+(measure/model_bench.py) on 2026-12-20, run with ``signoff sim`` or by hand
+on the same decks, with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Part
+     - Symptom
+     - Cause
+     - Fix
+   * - trim search
+     - At typical the search chose code 3 (model balance -0.77 dB at code 3
+       and +0.79 dB at code 4, channel 1 over channel 3) where the
+       transistor sweep gives code 4 (-1.05 and +0.56 dB).
+     - The cells were taken one f0/2 bus at a time, at half the tank swing.
+       With both buses running, channel 3 stood 1.7% higher than the sum of
+       its cells alone (core fixture, code 4), while channel 1 moved by
+       0.3%.
+     - The cells run also runs both buses for a window on each channel, and
+       the wanted sideband of every cell takes the full-swing ratio
+       (swing_* in the parameter file, +0.03 dB on channel 1 and +0.12 dB on
+       channel 3 at typical). The search then gives -0.89 and +0.68 dB, and
+       code 4.
+   * - model agreement
+     - With mismatch the model missed the transistors' worst image by 5.3 and
+       3.3 dB at slow_cold (samples 2 and 3), and 0.3 dB on sample 1.
+     - The cells were taken in windows 6.5 to 13.5 ns away from the
+       comparison windows and after another hop. Each cell moved by up to
+       0.15 degree between windows (the qi cell gave lo2 64.50 and 64.37
+       degrees, lo16 -5.93 and -5.78 degrees), an error near -50 dBc against
+       images of -47 to -51 dBc.
+     - One run per bus on the comparison schedule. On sample 2 the error
+       of the summed cells against the comparison run fell to -67 to -75
+       dBc, and the worst image to -51.2 dBc against -50.7 dBc.
+   * - output path fit
+     - The model bench stopped at typical, sample 3, with 21 mV between the
+       output path's DC transfer and its fitted soft limit.
+     - Mismatch gave the path an offset of 11 mV at the output, which the
+       fit, taken about the output at zero input, read as compression.
+     - The fit takes the odd part of the transfer.
+   * - f0/16 path fit
+     - Three real poles missed the path by 0.070 neper at slow_cold and
+       slow_hot, over 100 MHz to 4 GHz.
+     - The followers and the coupling add response above 3 GHz that three
+       poles cannot follow at the slow corners.
+     - The poles are fitted to 3 GHz, which holds the fifth harmonic of
+       f0/16 (2.5 GHz).
