@@ -313,6 +313,8 @@ module orphase_model #(
     fixed    = tank ? QI : II;
     switched = tank ? QQ : IQ;
     share    = steer(time_s, sideband_at, sideband_from, sideband);
+    if (share == 0.0) return cell_current(fixed, 0, time_s) + cell_current(switched, 0, time_s);
+    if (share == 1.0) return cell_current(fixed, 1, time_s) + cell_current(switched, 1, time_s);
     return (1.0 - share) * (cell_current(fixed, 0, time_s) + cell_current(switched, 0, time_s))
          + share * (cell_current(fixed, 1, time_s) + cell_current(switched, 1, time_s));
   endfunction
