@@ -38,8 +38,8 @@ class MeasureError(Exception):
 # Input files
 # ----------------------------------------------------------------------------
 
-def read_table(path):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+def read_rows(path):
+    """Header words and rows of floats of a wrdata table, each row as long as the header."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -48,8 +48,6 @@ def read_table(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows of data")
     names = lines[0]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path}: header must start with 'time' and name each column once")
     rows = []
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(names):
@@ -58,6 +56,14 @@ def read_table(path):
             rows.append([float(word) for word in words])
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from error
+    return names, rows
+
+
+def read_table(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    names, rows = read_rows(path)
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: header must start with 'time' and name each column once")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")

@@ -29,23 +29,11 @@ STATES = ("ch1", "ch3")
 
 def read_ac(path, names):
     """Read a wrdata table of complex AC vectors: frequency, then re and im of each name."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from error
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows of data")
-    header = lines[0]
+    header, rows = lomeas.read_rows(path)
     expected = ["frequency"] + [name for name in names for _ in (0, 1)]
     if header != expected:
         raise MeasureError(f"{path}: header {header} is not {expected}")
-    try:
-        data = np.array([[float(word) for word in words] for words in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if data.shape[1] != len(expected):
-        raise MeasureError(f"{path}: rows do not match the header")
+    data = np.array(rows)
     columns = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(names)}
     return data[:, 0], columns
 
@@ -348,17 +336,10 @@ def core_parameters(voltages, corrections, tank_sweeps, trim_code, filter_sweep)
 
 def read_sweep(path, name):
     """Read a wrdata table of one real vector against its sweep."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from error
-    if len(lines) < 3 or len(lines[0]) != 2 or lines[0][1] != name:
+    header, rows = lomeas.read_rows(path)
+    if len(header) != 2 or header[1] != name:
         raise MeasureError(f"{path}: not a sweep of '{name}'")
-    try:
-        data = np.array([[float(word) for word in words] for words in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
+    data = np.array(rows)
     return data[:, 0], data[:, 1]
 
 

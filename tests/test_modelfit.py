@@ -243,6 +243,19 @@ def test_read_ac_header_and_missing_file(tmp_path):
         modelfit.read_ac(str(tmp_path / "none.txt"), ("zi",))
 
 
+def test_read_sweep_name_and_garbled_rows(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" v-sweep out\n -0.1 -0.2\n 0.1 0.2\n")
+    sweep, output = modelfit.read_sweep(str(good), "out")
+    assert list(sweep) == [-0.1, 0.1] and list(output) == [-0.2, 0.2]
+    with pytest.raises(MeasureError):
+        modelfit.read_sweep(str(good), "gain")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" v-sweep out\n -0.1 -0.2\n 0.1\n")
+    with pytest.raises(MeasureError):
+        modelfit.read_sweep(str(garbled), "out")
+
+
 @pytest.mark.parametrize("text", ["", "4.5\n", "9\n", "x\n"])
 def test_trim_code_garbled_fails(tmp_path, text):
     path = tmp_path / "trim_code.txt"
