@@ -197,10 +197,11 @@ the kit's mismatch libraries).
 3.2 Runs and netlists
 ---------------------
 
-Each figure of this datasheet comes from one of the runs below. No figure
-comes from a model. The whole-circuit testbenches simulate ssb_core as
-drawn and extracted (capacitance only, parallel fingers merged) and every
-other block as its schematic, with estimated wire loads.
+Each figure of this datasheet comes from one of the runs below. Only the
+figures of section 9 that are marked as the model's come from the
+real-number model. The whole-circuit testbenches simulate ssb_core as drawn
+and extracted (capacitance only, parallel fingers merged) and every other
+block as its schematic, with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +229,12 @@ other block as its schematic, with estimated wire loads.
      - ``signoff sim signoff/orphase.toml bias divchain outpath converter
        core_block --corner typical``, 2026-12-20, commit 848a217
      - each block bench alone, ssb_core extracted, the others schematic
+   * - model and logic runs
+     - ``bash .ci/run`` on a clean clone of commit a863bca, 2026-12-20: the
+       model, trim, logic, logic_reset and logic_flow testbenches, with the
+       same whole-circuit figures as the CI run of commit 848a217
+     - core fixture with the extracted core (model, trim), output path
+       schematic, the real-number model, the retimer RTL, gates and layout
 
 3.3 Whole-circuit figures
 -------------------------
@@ -460,9 +467,9 @@ The gate amplitude loop settles within 2% of its first-window value by
 where the f0/16 limiters run close to saturation. The own 20 ns row is
 therefore not met.
 
-The specification's agreement of the model's sideband rejection with the
-transistors (3 dB or less), and the logic's bench, reset test, slack and
-routing rows, have no testbench yet and are not measured.
+The agreement of the real-number model with the transistors is given in
+section 9, and the logic's bench, reset test, slack and routing in
+section 10.
 
 4 Power by block
 ================
@@ -529,8 +536,8 @@ The code is set at 27 C for each process and held over temperature, so
 slow_cold and slow_hot share one code. The code for each process is the
 one that gives the smallest difference between the channel 1 and channel 3
 amplitudes at the pins, from a sweep of codes 0 to 7 on the whole circuit.
-The specification's search on the real-number model is not built yet, and
-the codes come from the transistor sweep alone.
+The search on the real-number model (section 9.2) repeats this choice at
+every corner, and a sign-off row holds it to the table.
 
 The chosen codes, which the testbenches take from circuit/trim_table.spice
 by the kit's MIM capacitance per area, are listed below with the balance
@@ -810,3 +817,287 @@ below is generated from the GDS by ``make picture``.
 .. figure:: ssb_core_layout.png
 
    The drawn ssb_core, from build/gds/ssb_core.gds of commit 848a217.
+
+9 Real-number model
+===================
+
+model/orphase_model.sv is a timed real-number model of the IP in
+SystemVerilog, run in Icarus Verilog (``-g2012``). It holds the channel-select
+retimer as RTL (rtl/chan_retimer.sv), so the select is retimed on clk16 as
+in the circuit, and it produces the I and Q outputs every 15.65 ps, one
+eighth of a period of f0. Each Gilbert cell is a current with an upper and
+a lower sideband of f0/2 and f0/16, each with its own amplitude and phase,
+plus the third and fifth harmonics of the f0/16 gate drive after the RC
+poles and the polyphase notch. The two cells of a mixer drive a parallel
+tank of G, C and a coil of L with series R, integrated by the trapezoidal
+rule at 1.96 ps. The select steers the tails of the switched cells and the
+output multiplexer, and the output path is a gain with one pole followed by
+a soft limit x/(1 + \|x/L\|^k)^(1/k), fitted to the path's DC transfer.
+
+The parameters are fitted by measure/modelfit.py from block runs that the
+model and trim testbenches make at the corner that they judge. Every run
+simulates the drawn core as extracted. The table below lists the parameter
+groups and the runs that give them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Parameters
+     - Run
+     - Fit
+   * - tank per trim code (G, C, L, R of each tank)
+     - AC of the core fixture (core, coils, multiplexer input loads,
+       benches/model/core_fixture.spice) at each code
+     - least squares on the admittance from 3 to 5 GHz, within 2%
+   * - each cell's sideband amplitudes and f0/2 and f0/16 phases
+     - transient with one f0/2 bus running and the other at its mean level
+       (model testbench: one run per bus on the comparison schedule; trim
+       testbench: one run with both, in turn)
+     - tank phasor over the fitted tank impedance at the run's code
+   * - full-swing carrier ratio (trim testbench)
+     - the same run, with both buses running for one window a channel
+     - ratio of the carrier to the sum of its cells alone
+   * - RC poles and notch
+     - AC of the f0/16 path from the limiter collectors to the lower-pair
+       gates, in both I/Q sequences
+     - notch at the least reversed-sequence response, three poles to 3 GHz
+   * - output path gain, pole and soft limit
+     - AC and DC sweeps of the multiplexer and buffer with the receive
+       quad load (benches/model/outpath.spice)
+     - one pole through channels 1 and 3, soft limit to the odd part of
+       the DC transfer
+
+The cells carry the quadrature of the f0/2 and f0/16 drives of the core
+fixture (bench sources through 100 ohm and copies of the divider's output
+followers), including the phase that the core's own LO wiring and f0/16
+filters add. The divider's own quadrature errors enter the model only from a
+parameter file that holds them (div_q2_err_deg, div_q16_err_deg), and the
+testbenches of this datasheet do not supply them.
+
+9.1 Agreement with the transistors
+----------------------------------
+
+The model is compared with the transistors on the sideband rejection at the
+tanks of the core fixture, the cheapest run that shows both mixers at work.
+The comparison run drives both f0/2 buses, selects channel 1 and then
+channel 3, and takes the worst image of the two tanks over both channels.
+The model runs the same schedule with the select retimed by its own logic.
+The model testbench (``python3 measure/model_bench.py model``) runs at
+every corner on three mismatch samples, and the table below gives the
+results of the CI run of commit a863bca (``bash .ci/run`` on a clean clone, 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 22 20
+
+   * - Corner
+     - Sample
+     - Transistors (dBc)
+     - Model (dBc)
+     - Difference (dB)
+   * - typical
+     - 1
+     - -44.22
+     - -44.20
+     - 0.02
+   * - typical
+     - 2
+     - -48.69
+     - -48.18
+     - 0.51
+   * - typical
+     - 3
+     - -46.60
+     - -46.62
+     - 0.02
+   * - slow_cold
+     - 1
+     - -43.87
+     - -44.06
+     - 0.18
+   * - slow_cold
+     - 2
+     - -50.73
+     - -50.53
+     - 0.20
+   * - slow_cold
+     - 3
+     - -46.70
+     - -46.47
+     - 0.22
+   * - slow_hot
+     - 1
+     - -42.42
+     - -42.42
+     - 0.00
+   * - slow_hot
+     - 2
+     - -44.53
+     - -44.68
+     - 0.15
+   * - slow_hot
+     - 3
+     - -44.40
+     - -44.46
+     - 0.06
+   * - fast_cold
+     - 1
+     - -44.24
+     - -44.54
+     - 0.30
+   * - fast_cold
+     - 2
+     - -52.19
+     - -51.31
+     - 0.88
+   * - fast_cold
+     - 3
+     - -46.15
+     - -46.17
+     - 0.02
+
+The largest difference is 0.88 dB (fast_cold, sample 2), against the
+specification's 3 dB and an aim of 1 dB. The images are those of the core
+fixture, whose f0/2 and f0/16 drives come from bench sources. The images of
+the whole circuit at the pins, where the divider's mismatch adds its own
+quadrature error, are larger (section 3.3). Each point took 352 to 384 s of
+ngspice analysis time for the two bus runs, the comparison run and the
+sweeps, and the model itself runs in about 5 s.
+
+9.2 Trim search
+---------------
+
+model/trim_search.sv steps the model's trim code from 0 to 7 at 27 C for
+the corner's process, measures the carrier of both outputs on channels 1
+and 3 by one DFT bin over a 4.006 ns window, and takes the code with the
+least worse-output balance. The trim testbench runs it at every corner and
+compares the code with circuit/trim_table.spice, which holds the codes of
+the transistor sweep. The table below gives the results of the CI run of commit a863bca (``bash .ci/run`` on a clean clone, 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 16 12 12 12 12
+
+   * - Corner
+     - Code
+     - Table
+     - Balance (dB)
+     - Code 0, ch1 (mVppd)
+     - Code 0, ch3 (mVppd)
+     - Code 7, ch1 (mVppd)
+     - Code 7, ch3 (mVppd)
+   * - typical
+     - 4
+     - 4
+     - 0.67
+     - 328
+     - 653
+     - 501
+     - 296
+   * - slow_cold
+     - 1
+     - 1
+     - 0.18
+     - 371
+     - 442
+     - 531
+     - 222
+   * - slow_hot
+     - 1
+     - 1
+     - 0.18
+     - 371
+     - 442
+     - 531
+     - 222
+   * - fast_cold
+     - 7
+     - 7
+     - 0.13
+     - 292
+     - 940
+     - 421
+     - 415
+
+The amplitudes are the model's, at the pins, with the cells' own f0/2
+drive (0.25 V peak differential), and are the mean of the I and Q outputs.
+The search agrees with the transistor sweep at every corner (table error 0).
+At typical the margin is small: the model gives 0.89 dB at code 3 and
+0.67 dB at code 4, where the transistor sweep gives 1.05 and 0.56 dB. The
+model's balance at the chosen code sits 0.1 to 0.2 dB from the sweep's,
+because its cells run on bench f0/2 drives rather than the divider's. The
+planted fault coil_inductance (both coil halves entered as 1.1 nH) moves
+the search at typical to code 1 against the table's 4, and the trim_table
+row catches it at every corner (a table error of 1 to 3 codes in the CI
+run).
+
+10 Channel-select logic
+=======================
+
+The retimer (rtl/chan_retimer.sv) decodes chan1 and chan0 and registers
+sideband and direct in two flip-flops with asynchronous reset on one
+rising clk16 edge. Yosys maps it onto sg13g2_stdcell for the whole-circuit
+testbenches, which simulate it as transistors, and logic/flow.sh takes it
+through the kit's stock OpenROAD flow. The flow is constrained as listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Constraint
+   * - clk16
+     - 2.003205 ns period
+   * - chan1, chan0
+     - launched from clk16: input delay 0.80 ns maximum (an external flop's
+       clock-to-output at the slow corner with 0.30 ns of wiring) and
+       0.11 ns minimum
+   * - rst_n
+     - asynchronous, 1.0 ns maximum delay to the flops, no hold check
+   * - sideband, direct
+     - output delay 0.30 ns maximum and 0 minimum, 10 fF load
+   * - corners
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, timed one
+       at a time, 5% derate (early 0.95, late 1.05)
+
+The logic checks and their results are listed below, from the CI run of commit a863bca (``bash .ci/run`` on a clean clone, 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 26
+
+   * - Check
+     - What it covers
+     - Result
+   * - logic bench (logic/logic_tb.sv)
+     - the model with its retimer: the four select codes launched 450 ps
+       after a rising clk16 edge, every hop between the channels and 00
+       against 10, reset twice, both controls on one edge, and the LO
+       frequency (within 0.1%) and quadrature (90 +- 45 degrees) 6 ns after
+       each hop
+     - 281 checks, 0 failures
+   * - reset test (logic/reset_tb.sv)
+     - the RTL and the gate netlist with the kit's cell models, reset with
+       the select unknown and known, 40 sample points
+     - 0 unknown outputs
+   * - flow, slow corner
+     - setup and hold slack
+     - 0.403 ns and 0.057 ns
+   * - flow, fast corner
+     - setup and hold slack
+     - 0.844 ns and 0.089 ns
+   * - flow, routing
+     - detailed router DRC, antenna, slew, capacitance and fanout
+     - 0 violations
+   * - size
+     - 13 standard cells on a 140 um by 140 um die
+     - 208.7 um2 of cells
+   * - planted fault retimer_slip
+     - direct registered on the falling clk16 edge
+     - 14 failures, caught by the logic bench
+
+The worst slack, 0.057 ns, is the hold of the sideband flop at the slow
+corner, on the path from chan1 through the decode. The flow took 99 s of
+CPU time in the CI run.

@@ -31,12 +31,15 @@ retimer is SystemVerilog synthesised onto sg13g2_stdcell.
 
 The table below gives the worst figure of each row over the four corners
 (typical, slow_cold, slow_hot, fast_cold) and, where the row says so, five
-fixed-seed mismatch samples at typical. The figures come from the CI run
-(`bash .ci/run` on a clean clone of commit c64442f, 2026-12-20), which runs
-`signoff run signoff/orphase.toml` and `signoff run signoff/ssb_core.toml`.
-Every whole-circuit row simulates ssb_core as drawn and extracted
-(capacitance only, doc/simulation.rst section 5) and the other blocks as
-schematics. No figure comes from a model.
+fixed-seed mismatch samples at typical, or three samples at every corner for
+the model. The figures come from the CI run (`bash .ci/run` on a clean clone
+of commit a863bca, 2026-12-20), which runs `signoff run
+signoff/orphase.toml` and `signoff run signoff/ssb_core.toml`. Every
+whole-circuit row simulates ssb_core as drawn and extracted (capacitance
+only, doc/simulation.rst section 5) and the other blocks as schematics, and
+gives the same figures as the CI run of commit 848a217. Only the model's
+side of the model agreement comes from the real-number model.
+doc/datasheet.rst gives the minimum, typical and maximum of every figure.
 
 | Row | Specification | Worst | Where | Status |
 |---|---|---|---|---|
@@ -56,8 +59,12 @@ schematics. No figure comes from a model.
 | I/Q phase error with mismatch | 4 degrees or less | 2.18 degrees | typical, sample 1 | met |
 | bias loop phase margin | 45 degrees or more | 74.3 degrees | fast_cold | met |
 | core image, extracted core alone | -30 dBc or lower | -43.7 dBc | slow_hot | met |
-| model agreement | 3 dB or less | | | no model yet, pending |
-| logic bench, reset test, slack, routing | | | | not built yet, pending |
+| model agreement (image at the core fixture's tanks) | 3 dB or less | 0.88 dB | fast_cold, sample 2 | met |
+| logic bench failures | none | 0 (281 checks) | one run | met |
+| unknown outputs after reset | none | 0 | one run | met |
+| logic slack, slow and fast, 5% derate | 0 ns or more | 0.057 ns | slow, hold | met |
+| logic routing and DRC violations | none | 0 | one run | met |
+| trim search against the table (own row) | 0 codes | 0 | every corner | met |
 | bias start-up (own row) | 20 ns or less | 16.8 ns | slow_hot | met |
 | bias loop step undershoot (own row) | 30% or less | 5.4% | slow_hot | met |
 | SOA warnings in operation (own row) | none | 0 | every corner and sample | met |
@@ -70,38 +77,40 @@ The gate amplitude loop settles within 2% by 18.0 ns at three corners and by
 20.03 ns at slow_hot, where its limiters run near saturation.
 
 At typical the outputs carry 446 and 419 mVppd on channels 1 and 3 (trim
-code 4) and about 600 mVppd on channel 2. The drawn core takes 770 um by
-954 um (734,990 um2 by signoff's area figure), with zero DRC errors and an
-LVS match. Its picture, doc/ssb_core_layout.png, is generated from the GDS
+code 4) and about 600 mVppd on channel 2. The drawn core takes 770.4 um by
+954.1 um (734,989 um2 by signoff's area figure), with zero DRC errors and
+an LVS match. Its picture, doc/ssb_core_layout.png, is generated from the GDS
 by `make picture` (layout/picture.py).
 
 Every bench prints the analysis time that ngspice reports (`cpu_s`).
-`bash .ci/run` on a clean clone of commit c64442f (2026-12-20, 8 cores, both
-configurations side by side) took 1071 s. In it spectrum runs took 352 to
-524 s, hop runs 559 to 742 s and the core bench 138 to 246 s, with the same
-figures as above. The aim is 240 s for a spectrum run and 480 s for a hop
-run (pending item cpu_time). doc/simulation.rst gives the step settings and
-their convergence check.
+`bash .ci/run` on a clean clone of commit a863bca (2026-12-20, 8 cores, both
+configurations side by side) took 2073 s, over the aim of 30 minutes
+(pending item cpu_time). In it spectrum runs took 315 to 444 s, hop runs 495
+to 629 s, the core bench 116 to 138 s, each model point 352 to 384 s, each
+trim point 146 to 159 s and the logic flow 99 s. The aim is 240 s for a
+spectrum run and 480 s for a hop run. doc/simulation.rst gives the step
+settings and their convergence check.
 
 ## 3 Blocks
 
 Each block is one SPICE file in circuit/. The table below gives each block's
-job and its current from vcc at typical, from its block bench on the
-schematic. The ssb_core figure comes from `signoff sim signoff/orphase.toml
-core_block` on the extracted core and the divchain figure from its block
-bench (both 2026-12-20), the others from the first cut's block benches,
-whose current these changes did not move by more than a few percent.
+job and its current from vcc at typical, from the block benches (`signoff
+sim signoff/orphase.toml bias divchain outpath converter core_block
+--corner typical` on commit 848a217, 2026-12-20). The ssb_core figure comes
+from the extracted core, the others from the schematics, and the converter
+figure also holds one level shifter, the bias block and the reference
+(doc/datasheet.rst section 4).
 
 | Block | File | Job | mA |
 |---|---|---|---|
-| bias | bias.spice | diode reference from ibias, emitter follower with a collector diode driving the tail gate line vbn through 39 ohm | 0.3 |
+| bias | bias.spice | diode reference from ibias, emitter follower with a collector diode driving the tail gate line vbn through 39 ohm | with the converter |
 | divchain | divchain.spice | clock receiver with its followers on the termination tap, four master-slave CML divide-by-2 stages, cascoded f0/2 LO buffers, stage 2 dummy on Q2, f0/16 followers | 14.9 |
 | ssb_core | ssb_core.spice | two SSB mixers of two Gilbert cells each with quads of four Nx=1 instances a device and 100 ohm degenerated lower pairs, switched crossed pairs on Q16, cascoded f0/16 limiters, 2 GHz ladders, a polyphase notch at 1497.6 MHz, four-instance gate followers, a gate amplitude loop, 3-bit trim banks, tank shunts | 19.7 |
 | coil | coil.spice | lumped 2 nH centre-tapped coil, Q of 8 at 3993.6 MHz and 27 C, +0.39 %/K | 0 |
 | lomux | lomux.spice | per output, cascoded degenerated HBT pairs passing f0/2 or the tank, steered tails | 4.3 each |
 | outbuf | outbuf.spice | per output, followers and a cascoded degenerated pair driving the pins | 6.0 each |
-| cml2cmos, level_up | cml2cmos.spice | f0/16 to the 1.2 V clk16 (with an identical copy on Q16), 1.2 V to 2.5 V shifters | 0.4 each |
-| chan_retimer | rtl/chan_retimer.sv | decodes chan1 and chan0, registers sideband and direct on one rising clk16 edge | vlogic |
+| cml2cmos, level_up | cml2cmos.spice | f0/16 to the 1.2 V clk16 (with an identical copy on Q16), 1.2 V to 2.5 V shifters | 0.55 with bias |
+| chan_retimer | rtl/chan_retimer.sv | decodes chan1 and chan0, registers sideband and direct on one rising clk16 edge; 13 cells after the OpenROAD flow | vlogic |
 
 The sideband is chosen after the f0/16 filters: each Q16 Gilbert cell has two
 lower pairs with crossed gates under one quad, and its tail is steered between
@@ -116,17 +125,29 @@ near 2 GHz, where the rsil and MIM corners move the 499.2 MHz fundamental
 little, and a gate amplitude loop holds the lower-pair drive over corners.
 
 The trim code is chosen per process at 27 C by `make trim-sweep`, which runs
-the trim bench (whole circuit with the extracted core, channels 1 and 3 at
-the pins) for codes 0 to 7. It chose code 4 at typical (0.56 dB between
+the trim_sweep bench (whole circuit with the extracted core, channels 1 and
+3 at the pins) for codes 0 to 7. It chose code 4 at typical (0.56 dB between
 channels 1 and 3), 1 for the slow process (0.28 dB) and 7 for the fast one
-(0.01 dB), which leaves the fast process no code to spare. circuit/trim_table.spice
-holds the codes with the sweep's figures, and the slow and fast corners
-replay them at their own temperatures.
+(0.01 dB), which leaves the fast process no code to spare.
+circuit/trim_table.spice holds the codes with the sweep's figures, and the
+slow and fast corners replay them at their own temperatures.
+
+The real-number model (model/orphase_model.sv, Icarus) holds the retimer
+RTL, each Gilbert cell's sideband gains and f0/2 and f0/16 phases, the
+tank at each trim code, the f0/16 RC poles and notch, and the output path
+with its compression and roll-off. The model and trim benches
+(measure/model_bench.py) fit its parameters from block runs of the drawn
+core at the corner that they judge (doc/datasheet.rst section 9). The model
+bench compares the model's worst image with the transistors' at the tanks
+of the core fixture, where the run is cheapest. The trim bench runs the
+code search of model/trim_search.sv at 27 C for the corner's process and
+holds it to circuit/trim_table.spice.
 
 ## 4 Set-up
 
-The project needs the `signoff` command, ngspice, Yosys with read_slang, and
-the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `signoff` is the
+The project needs the `signoff` command, ngspice, Yosys with read_slang,
+Icarus Verilog, OpenROAD with OpenROAD-flow-scripts, and the IHP SG13G2 kit
+under `$PDK_ROOT` (default /opt/pdk). `signoff` is the
 project's sign-off: only a last line that reads SIGNOFF PASS is signed off.
 Rows not met yet, and parts not built yet, stand in `signoff/pending`.
 
@@ -142,11 +163,32 @@ Run the tests and the sign-off (the test command, which CI runs):
 
     make check
 
+Run the model bench at one corner on three mismatch samples, or the trim
+search:
+
+    signoff sim signoff/orphase.toml model --corner typical --samples 3
+    signoff sim signoff/orphase.toml trim --corner typical
+
+Run the logic bench, the reset test and the OpenROAD flow of the retimer
+(Icarus Verilog and OpenROAD-flow-scripts under `$FLOW_HOME`, default
+/opt/orfs/flow):
+
+    signoff sim signoff/orphase.toml logic
+    signoff sim signoff/orphase.toml logic_reset
+    signoff sim signoff/orphase.toml logic_flow
+
 `.ci/run` installs the Python packages, prints the pending list and calls
 `make check`, which builds the retimer netlist and the layout, runs the
 tests and signs off both configurations side by side. The sweeps that CI does
 not run are make targets: `make trim-sweep`, `make ripple-attribution` and
 `make crossed-corners`.
+
+`make plots` redraws the datasheet's plots in doc/ from one typical
+spectrum run, one hop run and the trim sweep (it reuses them in build/plots/
+and build/trim/ where they exist). It needs matplotlib, which CI does not
+install:
+
+    python3 -m pip install "matplotlib>=3.7"
 
 ## 5 Pins
 
@@ -175,10 +217,12 @@ An asynchronous select can otherwise be caught on two different edges.
 |---|---|
 | circuit/ | one SPICE file a block, the top level orphase.spice and the trim table |
 | layout/ | the klayout.db script that draws ssb_core, and its PNG script |
-| rtl/, logic/ | the retimer in SystemVerilog and its synthesis script |
+| rtl/, logic/ | the retimer in SystemVerilog, its synthesis script, its testbench and reset test with their runner, and its OpenROAD flow |
+| model/ | the real-number model, its comparison testbench and the trim search |
 | benches/ | the sign-off benches, their shared harness, the receive-quad load, the trim and ripple benches |
 | benches/block/ | block benches, run by `signoff sim signoff/orphase.toml BENCH` |
-| measure/ | spectrum, function, settling, core, trim and ripple measurements (Python) |
+| benches/model/ | the core fixture and schedules of the model and trim runs, and the output path run |
+| measure/ | spectrum, function, settling, core, trim and ripple measurements, and the model's parameter fits and benches (Python) |
 | signoff/ | the sign-off configurations, the locked limits, the pending list and the crossed-corner configuration |
-| doc/ | design review, design failures, simulation settings and the layout picture |
+| doc/ | datasheet with its plots (generated by doc/plots.py), design review, design failures, simulation settings and the layout picture |
 | tests/ | measurement tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
