@@ -868,6 +868,13 @@ groups and the runs that give them.
      - one pole through channels 1 and 3, soft limit to the odd part of
        the DC transfer
 
+Two timing values are not fitted. The select reaches the tails and the
+multiplexer 0.6 ns after the clk16 edge and steers them over 0.1 ns, the
+budget values of the hop; they set only the model's hop timing, which no
+figure of this datasheet takes from the model. Without a parameter file the
+model runs on ideal values (a Q_L of 6 at 380 ohm centred at code 3, cells
+in exact quadrature, a plain output path), which only the logic bench uses.
+
 The cells carry the quadrature of the f0/2 and f0/16 drives of the core
 fixture (bench sources through 100 ohm and copies of the divider's output
 followers), including the phase that the core's own LO wiring and f0/16
@@ -1072,7 +1079,7 @@ The logic checks and their results are listed below, from the CI run of commit a
      - What it covers
      - Result
    * - logic bench (logic/logic_tb.sv)
-     - the model with its retimer: the four select codes launched 450 ps
+     - the model on its ideal values with its retimer: the four select codes launched 450 ps
        after a rising clk16 edge, every hop between the channels and 00
        against 10, reset twice, both controls on one edge, and the LO
        frequency (within 0.1%) and quadrature (90 +- 45 degrees) 6 ns after
