@@ -965,8 +965,9 @@ results of the CI run of commit a863bca (``bash .ci/run`` on a clean clone, 2026
      - 0.02
 
 The largest difference is 0.88 dB (fast_cold, sample 2), against the
-specification's 3 dB and an aim of 1 dB. The images are those of the core
-fixture, whose f0/2 and f0/16 drives come from bench sources. The images of
+specification's 3 dB and an aim of 1 dB. The transistor images are those
+of the core fixture with the extracted core, whose f0/2 and f0/16 drives
+come from bench sources. The images of
 the whole circuit at the pins, where the divider's mismatch adds its own
 quadrature error, are larger (section 3.3). Each point took 352 to 384 s of
 ngspice analysis time for the two bus runs, the comparison run and the

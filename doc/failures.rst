@@ -355,3 +355,18 @@ on the same decks, with the extracted core.
        poles cannot follow at the slow corners.
      - The poles are fitted to 3 GHz, which holds the fifth harmonic of
        f0/16 (2.5 GHz).
+   * - tank fit
+     - Every tank sweep at typical was read as showing no resonance.
+     - The least-squares basis of w and 1/w spans 21 decades, so the solver
+       dropped the 1/L column.
+     - Both columns are scaled by the band centre before the solve. The fit
+       then meets every code within 1%.
+   * - output path in the fixture
+     - With the real multiplexer, buffer and receive quad in the core
+       fixture, the tank-to-pin gain read 0.105 instead of 1.46, and rose
+       with frequency.
+     - The receive quad's supply came from a ramp with no DC value, so the
+       AC operating point had it at 0 V.
+     - The fixture went back to the multiplexer input loads, whose tank is
+       within 0.3 MHz of the real multiplexer's, and the output path is
+       taken from its own run (benches/model/outpath.spice).

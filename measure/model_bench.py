@@ -9,14 +9,13 @@ Runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 model: two runs with one f0/2 bus each and the output path run give the
 model its tank, cell, filter and output path parameters, the comparison
 run gives the transistors' tanks with both buses running, and the model is
-run on the same schedule and compared at the tanks. Prints the sideband rejection of
-both and their difference (sbr_error_db).
+run on the same schedule and compared at the tanks. Prints the sideband
+rejection of both and their difference (sbr_error_db).
 
 trim: the cells and output path runs at 27 C for the corner's process, and
-the model's search over codes 0 to 7 at the pins, with the cells'
-own f0/2 drive. Prints the chosen
-code, the amplitudes at codes 0 and 7, and table_error against
-circuit/trim_table.spice.
+the model's search over codes 0 to 7 at the pins, with the cells' own f0/2
+drive. Prints the chosen code, the amplitudes at codes 0 and 7, and
+table_error against circuit/trim_table.spice.
 """
 
 import os
@@ -138,6 +137,24 @@ def ac_results(folder):
         raise MeasureError("filter sweeps differ")
     code = read_code(os.path.join(folder, "trim_code.txt"))
     return sweeps, (frequency, positive["hp"], negative["hn"]), code
+
+
+def outpath_run(env, folder, temperature):
+    """Gain and DC transfer of both paths, and the CPU time."""
+    lines = ["Orphase model: output path",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}"]
+    if temperature is not None:
+        lines.append(f".temp {temperature}")
+    lines += [f".include {ROOT}/benches/rx_quad.spice",
+              f".include {ROOT}/benches/model/outpath.spice"]
+    cpu = run_deck(folder, "outpath", lines)
+    tank_ac = modelfit.read_ac(os.path.join(folder, "outpath_tank_ac.txt"), ("gain",))
+    direct_ac = modelfit.read_ac(os.path.join(folder, "outpath_direct_ac.txt"), ("gain",))
+    tank_dc = modelfit.read_sweep(os.path.join(folder, "outpath_tank_dc.txt"), "out")
+    direct_dc = modelfit.read_sweep(os.path.join(folder, "outpath_direct_dc.txt"), "out")
+    return ((tank_ac[0], tank_ac[1]["gain"]), tank_dc, (direct_ac[0], direct_ac[1]["gain"]),
+            direct_dc, cpu)
 
 
 def output_path(env, folder, temperature, values):
@@ -266,24 +283,6 @@ def model_bench(env):
     figures["trim_code"] = code
     figures["cpu_s"] = cpu_cells + cpu_compare
     return figures
-
-
-def outpath_run(env, folder, temperature):
-    """Gain and DC transfer of both paths, and the CPU time."""
-    lines = ["Orphase model: output path",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}"]
-    if temperature is not None:
-        lines.append(f".temp {temperature}")
-    lines += [f".include {ROOT}/benches/rx_quad.spice",
-              f".include {ROOT}/benches/model/outpath.spice"]
-    cpu = run_deck(folder, "outpath", lines)
-    tank_ac = modelfit.read_ac(os.path.join(folder, "outpath_tank_ac.txt"), ("gain",))
-    direct_ac = modelfit.read_ac(os.path.join(folder, "outpath_direct_ac.txt"), ("gain",))
-    tank_dc = modelfit.read_sweep(os.path.join(folder, "outpath_tank_dc.txt"), "out")
-    direct_dc = modelfit.read_sweep(os.path.join(folder, "outpath_direct_dc.txt"), "out")
-    return ((tank_ac[0], tank_ac[1]["gain"]), tank_dc, (direct_ac[0], direct_ac[1]["gain"]),
-            direct_dc, cpu)
 
 
 SEARCH_FIGURES = ("search_code", "search_balance_db", "code0_ch1_mvppd", "code0_ch3_mvppd",

@@ -19,9 +19,6 @@ from lomeas import MeasureError
 F2 = lomeas.F2
 F16 = lomeas.F16
 
-CELLS = ("ii", "iq", "qi", "qq")
-STATES = ("ch1", "ch3")
-
 
 # ----------------------------------------------------------------------------
 # Tables
@@ -392,8 +389,9 @@ def output_parameters(tank_ac, tank_dc, direct_ac, direct_dc, lo_amplitude):
 
     tank_ac and direct_ac are (frequency, gain) at channels 1, 2 and 3. The
     pole is set by the gain at channels 1 and 3, the compression by the DC
-    transfer, and channel 2 by the f0/2 fundamental of the divider's LO
-    (lo_amplitude, peak differential volts) through the f0/2 path.
+    transfer, and channel 2 by the f0/2 drive of the cells run (lo_amplitude,
+    peak differential volts) through the f0/2 path. A path whose gain does
+    not fall from channel 1 to 3 is taken as flat.
     """
     frequency, gain = tank_ac
     magnitude = np.abs(np.asarray(gain))
@@ -406,13 +404,13 @@ def output_parameters(tank_ac, tank_dc, direct_ac, direct_dc, lo_amplitude):
     else:
         pole2 = (f3 ** 2 - ratio * f1 ** 2) / (ratio - 1.0)
         if pole2 <= 0.0:
-            raise MeasureError("output path gain rises from channel 1 to 3 too fast for one pole")
+            raise MeasureError("output path gain falls from channel 1 to 3 faster than one pole can")
         pole = math.sqrt(pole2)
     high = float(magnitude[0] * math.sqrt(1.0 + (f1 / pole) ** 2))
 
     _, limit, knee = fit_limit(*tank_dc, reach=0.6)
 
-    direct_frequency, direct_gain = direct_ac
+    _, direct_gain = direct_ac
     direct_slope, direct_limit, direct_knee = fit_limit(*direct_dc, reach=0.6)
     roll = float(abs(direct_gain[1])) / direct_slope
     direct = describing_gain(direct_slope, direct_limit, direct_knee, lo_amplitude) * lo_amplitude * roll

@@ -38,7 +38,10 @@ signoff/orphase.toml` and `signoff run signoff/ssb_core.toml`. Every
 whole-circuit row simulates ssb_core as drawn and extracted (capacitance
 only, doc/simulation.rst section 5) and the other blocks as schematics, and
 gives the same figures as the CI run of commit 848a217. Only the model's
-side of the model agreement comes from the real-number model.
+side of the model agreement comes from the real-number model; its
+transistor side is the extracted core in the model's fixture. The logic
+rows come from Icarus (the retimer RTL, and its gate netlist with the kit's
+cell models) and from the OpenROAD flow's routed layout.
 doc/datasheet.rst gives the minimum, typical and maximum of every figure.
 
 | Row | Specification | Worst | Where | Status |
