@@ -149,8 +149,8 @@ XCg  lpb  gnd  cap_cmim w=26u l=26u               ; 1 pF, holds the bias against
 XCb  vbn  gnd  cap_cmim w=18u l=18u               ; 0.5 pF tail line decoupling
 
 * f0/16 filters, shared by both mixers
-XFi  vcc gnd vbn ctl i16p i16n i16cp i16cn lpb ssb_lowpass
-XFq  vcc gnd vbn ctl q16p q16n q16cp q16cn lpb ssb_lowpass
+XFi  vcc gnd vbn ctlg i16p i16n i16cp i16cn lpb ssb_lowpass
+XFq  vcc gnd vbn ctlg q16p q16n q16cp q16cn lpb ssb_lowpass
 
 * polyphase notch for the third harmonic
 * Each gate takes its own phase through R and the phase 90 degrees behind it
@@ -214,6 +214,7 @@ XNo  ctl  om   gnd gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.1p ad=4.1p ps=27u pd=26
 XRz  ctl  ci   gnd rsil w=0.5u l=71.4u b=0       ; 1 kohm, zero near 160 MHz against the detector lag
 XCi  ci   gnd  cap_cmim w=26u l=26u              ; 1 pF beside 1.2 pF of XMc gates
 XPc  gnd  vbn  ctl ctl sg13_lv_pmos w=80u l=0.5u ng=16 as=14.6p ad=13.6p ps=86u pd=80u  ; clamp, takes the whole tail near 1.1 V at typical
+XRbrk ctl  ctlg gnd rsil w=0.5u l=14u b=0        ; 200 ohm, loop-gain probe point, carries no DC current
 
 * I mixer: I2*I16 -+ Q2*Q16
 XCii tip tin i2p i2n i16fp i16fn vcc gnd vbn gnd ssb_cell   ; pair b held off for matched loading
