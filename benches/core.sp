@@ -8,15 +8,23 @@ ssb_core alone: tank waveforms of both mixers on channels 1 and 3
 .include ../circuit/ssb_core.spice
 .include ../circuit/trim_table.spice
 
-.param per16  = {1/499.2e6}
-.param period = {2/499.2e6}
-.param hop    = 30.2n
+.param per16    = {1/499.2e6}
+.param period   = {2/499.2e6}
+.param hop      = 30.2n
+.param clean16  = 0
+.param ctl_hold = 0
+.param ctl_from = 1.0
 
 * ============================================================================
 * supply, bias
 * ============================================================================
 Vramp  vramp 0     pwl(0 0 2n {vdd})
 Vrip   vcc   vramp pulse(-10m 10m 0 100p 100p {period/2 - 100p} {period})
+
+* Diagnostic only: clean16=1 feeds the f0/16 source from the ramp without the
+* ripple, which parts the core's own ripple share from the common mode that
+* reaches it on the f0/16 inputs.
+B16    vcc16 0     v = {clean16}*v(vramp) + {1 - clean16}*v(vcc)
 
 Ibias  vcc   ibias 100u
 Rbias  vcc   ibias 1meg
@@ -46,12 +54,12 @@ Cp     op    gnd   20f
 Cn     on    gnd   20f
 .ends latchout
 
-Xli16  vcc 0 m4p m4n latchout start={0.75*per16 - 30p}
-Xlq16  vcc 0 s4p s4n latchout start={per16 - 30p}
-Xfi16p vcc 0 m4p i16p follower rlen=272u
-Xfi16n vcc 0 m4n i16n follower rlen=272u
-Xfq16p vcc 0 s4p q16p follower rlen=272u
-Xfq16n vcc 0 s4n q16n follower rlen=272u
+Xli16  vcc16 0 m4p m4n latchout start={0.75*per16 - 30p}
+Xlq16  vcc16 0 s4p s4n latchout start={per16 - 30p}
+Xfi16p vcc16 0 m4p i16p follower rlen=272u
+Xfi16n vcc16 0 m4n i16n follower rlen=272u
+Xfq16p vcc16 0 s4p q16p follower rlen=272u
+Xfq16n vcc16 0 s4n q16n follower rlen=272u
 Ci16p  i16p  0     20f
 Ci16n  i16n  0     20f
 Cq16p  q16p  0     20f
@@ -77,6 +85,18 @@ Cwtip   tip 0 20f                                   ; estimated wire load, tank 
 Cwtin   tin 0 20f                                   ; estimated wire load, tank to coil and mux
 Cwtqp   tqp 0 20f                                   ; estimated wire load, tank to coil and mux
 Cwtqn   tqn 0 20f                                   ; estimated wire load, tank to coil and mux
+
+* Diagnostic only: ctl_hold (farads) holds the loop's control node from
+* ctl_from volts, which takes the amplitude loop out of the ripple path.
+.if (ctl_hold > 0)
+Chold  xcore.ctl 0 {ctl_hold} ic={ctl_from}
+.endif
+
+* gate follower current references: a copy of the followers' series rsil at
+* their current, and the MIM coupling capacitance at this corner
+.csparam ccouple = {cap_carea*75*75 + 40e-18*4*75}
+Ifref  0     rfref 1.5m
+XRfref rfref 0     0 rsil w=2u l=85.7u b=0
 
 XEip   vcc tip eip 0 npn13G2 Nx=1
 XEin   vcc tin ein 0 npn13G2 Nx=1
@@ -110,9 +130,20 @@ CEqn   eqn 0 50f
 .control
 save v(tip) v(tin) v(tqp) v(tqn)
 save v(xcore.i16fp) v(xcore.i16fn) v(xcore.q16fp) v(xcore.q16fn)
-save v(xcore.xcii.sa1) v(xcore.xcii.sa2) v(xcore.xcii.ca)
+save v(xcore.xcii.sa1) v(xcore.xcii.sa2) v(xcore.xcii.ca) v(xcore.ctl) v(rfref)
+save v(xcore.xfi.efp) v(xcore.xfi.efn) v(xcore.xfq.efp) v(xcore.xfq.efn)
+save v(xcore.xfi.sfp) v(xcore.xfi.sfn) v(xcore.xfq.sfp) v(xcore.xfq.sfn)
+save v(xcore.i16cp) v(xcore.i16cn) v(xcore.q16cp) v(xcore.q16cn)
 tran 1p 40.2n 0 3p uic
 rusage time
+
+* gate follower emitter currents: series resistor plus coupling capacitor
+let rfollow = v(rfref)[length(v(rfref)) - 1]/1.5e-3
+let follow_ip = (v(xcore.xfi.efp) - v(xcore.xfi.sfp))/rfollow + ccouple*deriv(v(xcore.xfi.efp) - v(xcore.i16cp))
+let follow_in = (v(xcore.xfi.efn) - v(xcore.xfi.sfn))/rfollow + ccouple*deriv(v(xcore.xfi.efn) - v(xcore.i16cn))
+let follow_qp = (v(xcore.xfq.efp) - v(xcore.xfq.sfp))/rfollow + ccouple*deriv(v(xcore.xfq.efp) - v(xcore.q16cp))
+let follow_qn = (v(xcore.xfq.efn) - v(xcore.xfq.sfn))/rfollow + ccouple*deriv(v(xcore.xfq.efn) - v(xcore.q16cn))
+let ctl = v(xcore.ctl)
 
 * tanks, lower-pair gates, and the I16 cell's always-on pair
 let tank_i = v(tip) - v(tin)
@@ -124,7 +155,7 @@ let pair_sum = v(xcore.xcii.sa1) + v(xcore.xcii.sa2) - 2*v(xcore.xcii.ca)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata core.txt tank_i tank_q gate_i gate_q pair_diff pair_sum
+wrdata core.txt tank_i tank_q gate_i gate_q pair_diff pair_sum ctl follow_ip follow_in follow_qp follow_qn
 
 echo "window ch1 26.0e-9" > marks.txt
 echo "window ch3 36.0e-9" >> marks.txt

@@ -177,6 +177,9 @@ def core(folder):
         figures[f"{channel}_steering"] = steering
         worst["steering"].append(steering)
 
+    figures.update(core_ripple(table, found))
+    figures.update(follower_shares(table, found))
+
     for name, values in worst.items():
         figures[name] = min(values) if name.endswith("mvppd") else max(values)
 
@@ -204,6 +207,68 @@ def core(folder):
         device = "soa_" + re.sub(r"[^a-z0-9]+", "_", device)
         devices[device] = devices.get(device, 0) + 1
     figures.update(sorted(devices.items()))
+    return figures
+
+
+FOLLOWERS = ("follow_ip", "follow_in", "follow_qp", "follow_qn")
+
+
+def core_ripple(table, found):
+    """Supply ripple sidebands at the tanks, and the ripple tone on the gates and on ctl.
+
+    Each channel gives the sideband above and below its carrier, worst of the
+    two tanks, and the worst tone at an odd multiple of 249.6 MHz. ctl is
+    given as the peak millivolts of its 249.6 MHz tone, and the gates as that
+    tone against their f0/16 fundamental.
+    """
+    time = lomeas.column(table, "time")
+    figures = {}
+    worst = {"ripple_dbc": [], "gate_ripple_dbc": [], "ctl_ripple_mv": []}
+    for channel, start in found:
+        carrier_frequency = lomeas.CARRIER[channel]
+        sides = {"upper": [], "lower": [], "worst": []}
+        for output in ("tank_i", "tank_q"):
+            spectrum = lomeas.Spectrum(time, lomeas.column(table, output), start)
+            carrier = spectrum.magnitude(carrier_frequency)
+            sides["upper"].append(lomeas.dbc(spectrum.magnitude(carrier_frequency + lomeas.F_REP), carrier))
+            sides["lower"].append(lomeas.dbc(spectrum.magnitude(carrier_frequency - lomeas.F_REP), carrier))
+            sides["worst"].append(max(lomeas.dbc(spectrum.magnitude(f), carrier)
+                                      for f in lomeas.ripple_frequencies()))
+        figures[f"{channel}_ripple_upper_dbc"] = max(sides["upper"])
+        figures[f"{channel}_ripple_lower_dbc"] = max(sides["lower"])
+        figures[f"{channel}_ripple_dbc"] = max(sides["worst"])
+        worst["ripple_dbc"].append(max(sides["worst"]))
+
+        gates = []
+        for path in ("gate_i", "gate_q"):
+            spectrum = lomeas.Spectrum(time, lomeas.column(table, path), start)
+            gates.append(lomeas.dbc(spectrum.magnitude(lomeas.F_REP), spectrum.magnitude(lomeas.F16)))
+        figures[f"{channel}_gate_ripple_dbc"] = max(gates)
+        worst["gate_ripple_dbc"].append(max(gates))
+
+        control = lomeas.Spectrum(time, lomeas.column(table, "ctl"), start)
+        figures[f"{channel}_ctl_ripple_mv"] = 1000.0 * control.magnitude(lomeas.F_REP)
+        worst["ctl_ripple_mv"].append(figures[f"{channel}_ctl_ripple_mv"])
+
+    figures.update((name, max(values)) for name, values in worst.items())
+    return figures
+
+
+def follower_shares(table, found):
+    """Least emitter current of each gate follower over the windows, as a share of its mean."""
+    time = lomeas.column(table, "time")
+    figures = {}
+    for name in FOLLOWERS:
+        current = lomeas.column(table, name)
+        shares = []
+        for channel, start in found:
+            window = lomeas.resample(time, current, start, lomeas.T_REP)
+            mean = float(window.mean())
+            if mean <= 0.0:
+                raise lomeas.MeasureError(f"{channel}: {name} has no positive mean current")
+            shares.append(float(window.min()) / mean)
+        figures[f"{name}_least_share"] = min(shares)
+    figures["follower_least_share"] = min(figures[f"{name}_least_share"] for name in FOLLOWERS)
     return figures
 
 

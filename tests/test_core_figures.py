@@ -13,12 +13,14 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 
-from lomeas import CARRIER, F2, F16, T_REP  # noqa: E402
+from lomeas import CARRIER, F2, F16, F_REP, T_REP  # noqa: E402
 from test_lomeas import spoil_run, time_axis  # noqa: E402
 
 POST = os.path.join(ROOT, "measure", "post.py")
 STARTS = {"ch1": 3.0 * T_REP, "ch3": 4.5 * T_REP}
-COLUMNS = ("tank_i", "tank_q", "gate_i", "gate_q", "pair_diff", "pair_sum")
+COLUMNS = ("tank_i", "tank_q", "gate_i", "gate_q", "pair_diff", "pair_sum", "ctl",
+           "follow_ip", "follow_in", "follow_qp", "follow_qn")
+FOLLOWERS = COLUMNS[-4:]
 DECK = "core bench\n.option method=gear reltol=1e-4 klu\n.option warn=1 maxwarns=1000000\n.end\n"
 
 
@@ -40,22 +42,39 @@ def third_product(channel):
 
 def channel_signals(time, channel, tank=0.15, image_db=-45.0, third_db=-35.0,
                     gate=0.2, gate_third_db=-22.0, gate_lag_deg=90.0, pair=1.0e-3,
-                    pair_third_db=-30.0, tail=2.5e-3):
-    """One channel's columns, with every tone a bin of the 4.006 ns window."""
+                    pair_third_db=-30.0, tail=2.5e-3, upper_db=(-60.0, -62.0), lower_db=(-70.0, -66.0),
+                    far_db=-80.0, gate_ripple_db=-50.0, ctl_ripple=2.0e-3, swings=(0.5, 0.7, 0.9, 0.6)):
+    """One channel's columns, with every tone a bin of the 4.006 ns window.
+
+    upper_db and lower_db place the ripple sidebands at the carrier plus and
+    minus 249.6 MHz on tank_i and tank_q, and far_db a ripple tone three
+    bins above the carrier on tank_i. Each follower's current swings by its
+    share of swings about 1.5 mA.
+    """
     image = 2 * F2 - CARRIER[channel]
-    tank_i = (cosine(time, CARRIER[channel], tank)
+    carrier = CARRIER[channel]
+    tank_i = (cosine(time, carrier, tank)
               + cosine(time, image, tank * db(image_db), 40.0)
-              + cosine(time, third_product(channel), tank * db(third_db), 70.0))
-    tank_q = (cosine(time, CARRIER[channel], tank, -90.0)
+              + cosine(time, third_product(channel), tank * db(third_db), 70.0)
+              + cosine(time, carrier + F_REP, tank * db(upper_db[0]), 15.0)
+              + cosine(time, carrier - F_REP, tank * db(lower_db[0]), 25.0)
+              + cosine(time, carrier + 3 * F_REP, tank * db(far_db), 35.0))
+    tank_q = (cosine(time, carrier, tank, -90.0)
               + cosine(time, image, tank * db(image_db - 6.0), 10.0)
-              + cosine(time, third_product(channel), tank * db(third_db - 6.0), 20.0))
-    gate_i = cosine(time, F16, gate / 2) + cosine(time, 3 * F16, gate / 2 * db(gate_third_db))
-    gate_q = cosine(time, F16, gate / 2, -gate_lag_deg)
+              + cosine(time, third_product(channel), tank * db(third_db - 6.0), 20.0)
+              + cosine(time, carrier + F_REP, tank * db(upper_db[1]), 45.0)
+              + cosine(time, carrier - F_REP, tank * db(lower_db[1]), 55.0))
+    gate_i = (cosine(time, F16, gate / 2) + cosine(time, 3 * F16, gate / 2 * db(gate_third_db))
+              + cosine(time, F_REP, gate / 2 * db(gate_ripple_db), 30.0))
+    gate_q = cosine(time, F16, gate / 2, -gate_lag_deg) + cosine(time, F_REP, gate / 2 * db(gate_ripple_db - 3.0))
+    ctl = 0.9 + cosine(time, F_REP, ctl_ripple, 60.0) + cosine(time, F16, 5.0e-3)
+    followers = [1.5e-3 * (1.0 + swing * np.cos(2 * math.pi * F16 * time + phase))
+                 for swing, phase in zip(swings, (0.0, math.pi, math.pi / 2, -math.pi / 2))]
 
     # both tones peak together at t = 0, so the largest |pair_diff| is their sum
     pair_diff = cosine(time, F16, pair) + cosine(time, 3 * F16, pair * db(pair_third_db))
     pair_sum = np.full_like(time, tail)
-    return dict(zip(COLUMNS, (tank_i, tank_q, gate_i, gate_q, pair_diff, pair_sum)))
+    return dict(zip(COLUMNS, (tank_i, tank_q, gate_i, gate_q, pair_diff, pair_sum, ctl, *followers)))
 
 
 def core_table(settings, gate_envelope=None):
@@ -187,10 +206,71 @@ def test_worst_window_in_both_orders(tmp_path, low, high):
 
 
 # ----------------------------------------------------------------------------
+# Ripple and gate followers
+# ----------------------------------------------------------------------------
+
+def test_ripple_sidebands_ctl_and_followers(tmp_path):
+    write_run(tmp_path, core_table({}))
+    found = figures(tmp_path)
+    for channel in ("ch1", "ch3"):
+        assert found[f"{channel}_ripple_upper_dbc"] == pytest.approx(-60.0, abs=0.05)
+        assert found[f"{channel}_ripple_lower_dbc"] == pytest.approx(-66.0, abs=0.05)
+        assert found[f"{channel}_ripple_dbc"] == pytest.approx(-60.0, abs=0.05)
+        assert found[f"{channel}_gate_ripple_dbc"] == pytest.approx(-50.0, abs=0.05)
+        assert found[f"{channel}_ctl_ripple_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert found["ripple_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert found["ctl_ripple_mv"] == pytest.approx(2.0, rel=1e-3)
+    for name, swing in zip(FOLLOWERS, (0.5, 0.7, 0.9, 0.6)):
+        assert found[f"{name}_least_share"] == pytest.approx(1.0 - swing, abs=2e-3)
+    assert found["follower_least_share"] == pytest.approx(0.1, abs=2e-3)
+
+
+def test_ripple_tone_off_the_sidebands_counts(tmp_path):
+    # a tone three ripple bins above the carrier is worse than either sideband
+    write_run(tmp_path, core_table({"ch3": {"far_db": -41.0}}))
+    found = figures(tmp_path)
+    assert found["ch3_ripple_dbc"] == pytest.approx(-41.0, abs=0.05)
+    assert found["ch3_ripple_upper_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert found["ch1_ripple_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert found["ripple_dbc"] == pytest.approx(-41.0, abs=0.05)
+
+
+@pytest.mark.parametrize("low, high", [("ch1", "ch3"), ("ch3", "ch1")])
+def test_ripple_and_follower_worst_in_both_orders(tmp_path, low, high):
+    settings = {
+        low: {"upper_db": (-48.0, -58.0), "lower_db": (-64.0, -53.0), "ctl_ripple": 4.0e-3,
+              "gate_ripple_db": -42.0, "swings": (0.5, 0.95, 0.9, 0.6)},
+        high: {"upper_db": (-62.0, -61.0), "lower_db": (-70.0, -69.0), "ctl_ripple": 1.0e-3,
+               "gate_ripple_db": -55.0, "swings": (0.8, 0.7, 0.4, 0.6)},
+    }
+    write_run(tmp_path, core_table(settings))
+    found = figures(tmp_path)
+    assert found[f"{low}_ripple_upper_dbc"] == pytest.approx(-48.0, abs=0.05)
+    assert found[f"{low}_ripple_lower_dbc"] == pytest.approx(-53.0, abs=0.05)
+    assert found[f"{high}_ripple_upper_dbc"] == pytest.approx(-61.0, abs=0.05)
+    assert found["ripple_dbc"] == pytest.approx(-48.0, abs=0.05)
+    assert found["gate_ripple_dbc"] == pytest.approx(-42.0, abs=0.05)
+    assert found["ctl_ripple_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert found["follow_ip_least_share"] == pytest.approx(0.2, abs=2e-3)
+    assert found["follow_in_least_share"] == pytest.approx(0.05, abs=2e-3)
+    assert found["follow_qp_least_share"] == pytest.approx(0.1, abs=2e-3)
+    assert found["follower_least_share"] == pytest.approx(0.05, abs=2e-3)
+
+
+def test_follower_without_current_fails(tmp_path):
+    table = core_table({})
+    table["follow_qn"] = -table["follow_qn"]
+    write_run(tmp_path, table)
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "follow_qn" in result.stderr
+
+
+# ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["gate_q", "pair_diff", "pair_sum"])
+@pytest.mark.parametrize("name", ["gate_q", "pair_diff", "pair_sum", "ctl", "follow_in"])
 def test_missing_column_fails(tmp_path, name):
     table = core_table({})
     del table[name]
