@@ -24,7 +24,7 @@ Vrip   vcc   vramp pulse(-10m 10m 0 100p 100p {period/2 - 100p} {period})
 * Diagnostic only: clean16=1 feeds the f0/16 source from the ramp without the
 * ripple, which parts the core's own ripple share from the common mode that
 * reaches it on the f0/16 inputs.
-B16    vcc16 0     v = {clean16}*v(vramp) + {1 - clean16}*v(vcc)
+B16    vcc16 0     v = clean16*v(vramp) + (1 - clean16)*v(vcc)
 
 Ibias  vcc   ibias 100u
 Rbias  vcc   ibias 1meg
