@@ -67,12 +67,12 @@ XMt  tail vbn gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=70p ad=68p ps=500u pd=4
 * The cascodes hold the off side's collector about one threshold under vcc.
 * On vcc it would sit two VBE over the tail, past the kit's 1.6 V VCE in the
 * cold. HBT cascodes would instead forward-bias a base-collector junction by
-* 0.5 V at slow_hot, where the load swings 0.9 V. The lv cascodes see no more
-* than that swing across their oxide, although their gates sit on vcc.
+* 0.5 V at slow_hot, where the load swings 0.9 V. The cascodes are hv devices
+* because their gates sit on vcc, 2.6 V over the bulk, past the lv oxide.
 XQlp   kn   inp  lim  gnd npn13G2 Nx=1            ; switches fully on the 0.4 to 0.5 Vppd follower swing
 XQln   kp   inn  lim  gnd npn13G2 Nx=1            ; as XQlp
-XMcasn xn   vcc  kn   gnd sg13_lv_nmos w=60u l=0.13u ng=12 as=11.2p ad=10.2p ps=66u pd=60u  ; 36 mV on at slow_hot, for a limiter VBC under 0.3 V
-XMcasp xp   vcc  kp   gnd sg13_lv_nmos w=60u l=0.13u ng=12 as=11.2p ad=10.2p ps=66u pd=60u  ; as XMcasn
+XMcasn xn   vcc  kn   gnd sg13_hv_nmos w=60u l=0.45u ng=12 as=13.2p ad=10.2p ps=78u pd=60u  ; one hv threshold under vcc, limiter VCE near 0.9 V
+XMcasp xp   vcc  kp   gnd sg13_hv_nmos w=60u l=0.45u ng=12 as=13.2p ad=10.2p ps=78u pd=60u  ; as XMcasn
 XMl   lim  vbn  gnd  gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, 0.4 mA, about fast_cold's need
 XMc   lim  ctl  lims gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; loop share
 XMk   lims vbn  gnd  gnd sg13_lv_nmos w=192u l=1u ng=48 as=65.3p ad=65.3p ps=417u pd=417u  ; 48 units, 1.2 mA cap
@@ -158,14 +158,16 @@ XFq  vcc gnd vbn ctlg q16p q16n q16cp q16cn lpb ssb_lowpass
 * square wave has the reversed I/Q sequence and cancels where
 * 2*pi*(3*f0/16)*R*C = 1. The notch moves with rsil and MIM, which leaves
 * about 15 dB at the extreme corners, and the gate load does not move it.
-XPRip i16cp i16fp gnd rsil w=4u l=42.9u b=0      ; 75 ohm, wide for matching
-XPRqp q16cp q16fp gnd rsil w=4u l=42.9u b=0      ; as XPRip
-XPRin i16cn i16fn gnd rsil w=4u l=42.9u b=0      ; as XPRip
-XPRqn q16cn q16fn gnd rsil w=4u l=42.9u b=0      ; as XPRip
-XPCip q16cp i16fp cap_cmim w=30.8u l=30.8u       ; 1.42 pF, notch at 1497.6 MHz with 75 ohm
-XPCqp i16cn q16fp cap_cmim w=30.8u l=30.8u       ; as XPCip
-XPCin q16cn i16fn cap_cmim w=30.8u l=30.8u       ; as XPCip
-XPCqn i16cp q16fn cap_cmim w=30.8u l=30.8u       ; as XPCip
+* At 75 ohm the notch took most of the followers' 1.5 mA at each trough of
+* the fundamental, so R is 150 ohm with half the capacitance.
+XPRip i16cp i16fp gnd rsil w=4u l=85.8u b=0      ; 150 ohm, wide for matching
+XPRqp q16cp q16fp gnd rsil w=4u l=85.8u b=0      ; as XPRip
+XPRin i16cn i16fn gnd rsil w=4u l=85.8u b=0      ; as XPRip
+XPRqn q16cn q16fn gnd rsil w=4u l=85.8u b=0      ; as XPRip
+XPCip q16cp i16fp cap_cmim w=21.9u l=21.9u       ; 0.72 pF, notch at 1497.6 MHz with 150 ohm
+XPCqp i16cn q16fp cap_cmim w=21.9u l=21.9u       ; as XPCip
+XPCin q16cn i16fn cap_cmim w=21.9u l=21.9u       ; as XPCip
+XPCqn i16cp q16fn cap_cmim w=21.9u l=21.9u       ; as XPCip
 
 * gate amplitude loop
 * The peak of the four gate nodes, less a reference drop, is compared with a

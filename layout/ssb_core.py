@@ -493,6 +493,11 @@ def lower_device(sheet, cell, kind, params, nodes, x, active_y, tie_y, choices):
         choices.append((bulk, spots, lambda x, y: sheet.stack(cell, x, y, 1, 3)))
         sheet.rect(cell, "NWell", device.box.left - 300, active.bottom - 1000, tap.box.right + 300, device.gate_m1.top + 600)
         extra = 2500
+    if kind.endswith("HV"):
+        # the gate bar and its run-on to the left stay inside the thick oxide
+        oxide = device.boxes("ThickGateOx")[0]
+        sheet.rect(cell, "ThickGateOx", min(oxide.left, device.gate_m1.left - 3000), oxide.bottom,
+                   oxide.right, max(oxide.top, device.gate_m1.top + 500))
     choices.append((drain, pins["D"], None))
     choices.append((gate, pins["G"], pins["draw_gate"]))
     return extra
