@@ -95,8 +95,8 @@ Chold  xcore.ctl 0 {ctl_hold} ic={ctl_from}
 * gate follower current references: a copy of the followers' series rsil at
 * their current, and the MIM coupling capacitance at this corner
 .csparam ccouple = {cap_carea*75*75 + 40e-18*4*75}
-Ifref  0     rfref 1.5m
-XRfref rfref 0     0 rsil w=2u l=85.7u b=0
+Ifref  0     rfref 2.5m
+XRfref rfref 0     0 rsil w=2u l=51.4u b=0
 
 XEip   vcc tip eip 0 npn13G2 Nx=1
 XEin   vcc tin ein 0 npn13G2 Nx=1
@@ -138,7 +138,7 @@ tran 1p 40.2n 0 3p uic
 rusage time
 
 * gate follower emitter currents: series resistor plus coupling capacitor
-let rfollow = v(rfref)[length(v(rfref)) - 1]/1.5e-3
+let rfollow = v(rfref)[length(v(rfref)) - 1]/2.5e-3
 let follow_ip = (v(xcore.xfi.efp) - v(xcore.xfi.sfp))/rfollow + ccouple*deriv(v(xcore.xfi.efp) - v(xcore.i16cp))
 let follow_in = (v(xcore.xfi.efn) - v(xcore.xfi.sfn))/rfollow + ccouple*deriv(v(xcore.xfi.efn) - v(xcore.i16cn))
 let follow_qp = (v(xcore.xfq.efp) - v(xcore.xfq.sfp))/rfollow + ccouple*deriv(v(xcore.xfq.efp) - v(xcore.q16cp))

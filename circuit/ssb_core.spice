@@ -61,7 +61,7 @@ XMt  tail vbn gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=70p ad=68p ps=500u pd=4
 * near 2 GHz where rsil and MIM move the fundamental little. The poles sit
 * ahead of the followers, so the gate capacitance does not set them.
 
-.subckt ssb_lowpass vcc gnd vbn ctl inp inn outp outn bias
+.subckt ssb_lowpass vcc gnd vbn vcl ctl inp inn outp outn bias
 
 * limiter, pole 1 in its load
 * The cascodes hold the off side's collector about one threshold under vcc.
@@ -73,8 +73,13 @@ XQlp   kn   inp  lim  gnd npn13G2 Nx=1            ; switches fully on the 0.4 to
 XQln   kp   inn  lim  gnd npn13G2 Nx=1            ; as XQlp
 XMcasn xn   vcc  kn   gnd sg13_hv_nmos w=60u l=0.45u ng=12 as=13.2p ad=10.2p ps=78u pd=60u  ; one hv threshold under vcc, limiter VCE near 0.9 V
 XMcasp xp   vcc  kp   gnd sg13_hv_nmos w=60u l=0.45u ng=12 as=13.2p ad=10.2p ps=78u pd=60u  ; as XMcasn
-XMl   lim  vbn  gnd  gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, 0.4 mA, about fast_cold's need
-XMc   lim  ctl  lims gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; loop share
+* The emitter node follows the divider's common mode, and with it the whole
+* supply ripple. The cascode keeps that ripple off the tail devices, whose
+* drains and loop-share gates otherwise turned it into 1% of tail current
+* and an alternating f0/16 amplitude.
+XMlc  lim  vcl  tl   gnd sg13_lv_nmos w=64u l=0.5u ng=8 as=11.6p ad=10.9p ps=70u pd=64u  ; 0.25 V over the tail devices
+XMl   tl   vbn  gnd  gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, 0.4 mA, about fast_cold's need
+XMc   tl   ctl  lims gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; loop share
 XMk   lims vbn  gnd  gnd sg13_lv_nmos w=192u l=1u ng=48 as=65.3p ad=65.3p ps=417u pd=417u  ; 48 units, 1.2 mA cap
 XRlp  vcc  xp   gnd rsil w=1u l=85.7u b=0         ; 600 ohm
 XRln  vcc  xn   gnd rsil w=1u l=85.7u b=0         ; as XRlp
@@ -93,7 +98,10 @@ XC3   n3p  n3n  cap_cmim w=3.2u l=3.2u            ; 15 fF differential, plus abo
 * followers into the gates
 * Four instances a side average the kit's per-instance area draw, which
 * otherwise moves the follower pole and the f0/16 phase between I and Q.
-XQfp1 vcc  n3p  efp  gnd npn13G2 Nx=1             ; 1.5 mA in four, sinks the gate load at the slow_hot swing
+* The gates and the notch draw about 1.5 mA at each trough of the
+* fundamental, which took a 1.5 mA sink to 1% of its current at slow_hot,
+* so the sinks carry 2.5 mA.
+XQfp1 vcc  n3p  efp  gnd npn13G2 Nx=1             ; 2.5 mA in four
 XQfp2 vcc  n3p  efp  gnd npn13G2 Nx=1             ; as XQfp1
 XQfp3 vcc  n3p  efp  gnd npn13G2 Nx=1             ; as XQfp1
 XQfp4 vcc  n3p  efp  gnd npn13G2 Nx=1             ; as XQfp1
@@ -101,10 +109,10 @@ XQfn1 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
 XQfn2 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
 XQfn3 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
 XQfn4 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
-XRfp  efp  sfp  gnd rsil w=2u l=85.7u b=0         ; 300 ohm, keeps the sink's VDS under 1.3 V at fast_cold
-XRfn  efn  sfn  gnd rsil w=2u l=85.7u b=0         ; as XRfp
-XMfp  sfp  vbn  gnd gnd sg13_lv_nmos w=240u l=1u ng=60 as=81.6p ad=81.6p ps=521u pd=521u  ; 60 units, 1.5 mA
-XMfn  sfn  vbn  gnd gnd sg13_lv_nmos w=240u l=1u ng=60 as=81.6p ad=81.6p ps=521u pd=521u  ; as XMfp
+XRfp  efp  sfp  gnd rsil w=2u l=51.4u b=0         ; 180 ohm, keeps the sink's VDS under 1.3 V at fast_cold
+XRfn  efn  sfn  gnd rsil w=2u l=51.4u b=0         ; as XRfp
+XMfp  sfp  vbn  gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=136p ad=136p ps=868u pd=868u  ; 100 units, 2.5 mA
+XMfn  sfn  vbn  gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=136p ad=136p ps=868u pd=868u  ; as XMfp
 
 * AC coupling
 XCap  efp  outp cap_cmim w=75u l=75u              ; 8.4 pF
@@ -148,9 +156,14 @@ XMg  lpb  vbn  gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.4p ps=9u pd=9u  
 XCg  lpb  gnd  cap_cmim w=26u l=26u               ; 1 pF, holds the bias against gate kicks
 XCb  vbn  gnd  cap_cmim w=18u l=18u               ; 0.5 pF tail line decoupling
 
+* limiter tail cascode gate, referred to ground
+XPcl vcl  gnd  lpb  lpb sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; about 20 uA from lpb
+XMcl vcl  vcl  gnd  gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; diode, one overdrive over the cascodes
+XCcl vcl  gnd  cap_cmim w=26u l=26u               ; 1 pF, a pole near 16 MHz against the ripple of lpb
+
 * f0/16 filters, shared by both mixers
-XFi  vcc gnd vbn ctlg i16p i16n i16cp i16cn lpb ssb_lowpass
-XFq  vcc gnd vbn ctlg q16p q16n q16cp q16cn lpb ssb_lowpass
+XFi  vcc gnd vbn vcl ctlg i16p i16n i16cp i16cn lpb ssb_lowpass
+XFq  vcc gnd vbn vcl ctlg q16p q16n q16cp q16cn lpb ssb_lowpass
 
 * polyphase notch for the third harmonic
 * Each gate takes its own phase through R and the phase 90 degrees behind it
@@ -158,16 +171,14 @@ XFq  vcc gnd vbn ctlg q16p q16n q16cp q16cn lpb ssb_lowpass
 * square wave has the reversed I/Q sequence and cancels where
 * 2*pi*(3*f0/16)*R*C = 1. The notch moves with rsil and MIM, which leaves
 * about 15 dB at the extreme corners, and the gate load does not move it.
-* At 75 ohm the notch took most of the followers' 1.5 mA at each trough of
-* the fundamental, so R is 150 ohm with half the capacitance.
-XPRip i16cp i16fp gnd rsil w=4u l=85.8u b=0      ; 150 ohm, wide for matching
-XPRqp q16cp q16fp gnd rsil w=4u l=85.8u b=0      ; as XPRip
-XPRin i16cn i16fn gnd rsil w=4u l=85.8u b=0      ; as XPRip
-XPRqn q16cn q16fn gnd rsil w=4u l=85.8u b=0      ; as XPRip
-XPCip q16cp i16fp cap_cmim w=21.9u l=21.9u       ; 0.72 pF, notch at 1497.6 MHz with 150 ohm
-XPCqp i16cn q16fp cap_cmim w=21.9u l=21.9u       ; as XPCip
-XPCin q16cn i16fn cap_cmim w=21.9u l=21.9u       ; as XPCip
-XPCqn i16cp q16fn cap_cmim w=21.9u l=21.9u       ; as XPCip
+XPRip i16cp i16fp gnd rsil w=4u l=42.9u b=0      ; 75 ohm, wide for matching
+XPRqp q16cp q16fp gnd rsil w=4u l=42.9u b=0      ; as XPRip
+XPRin i16cn i16fn gnd rsil w=4u l=42.9u b=0      ; as XPRip
+XPRqn q16cn q16fn gnd rsil w=4u l=42.9u b=0      ; as XPRip
+XPCip q16cp i16fp cap_cmim w=30.8u l=30.8u       ; 1.42 pF, notch at 1497.6 MHz with 75 ohm
+XPCqp i16cn q16fp cap_cmim w=30.8u l=30.8u       ; as XPCip
+XPCin q16cn i16fn cap_cmim w=30.8u l=30.8u       ; as XPCip
+XPCqn i16cp q16fn cap_cmim w=30.8u l=30.8u       ; as XPCip
 
 * gate amplitude loop
 * The peak of the four gate nodes, less a reference drop, is compared with a
