@@ -61,7 +61,7 @@ XMt  tail vbn gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=70p ad=68p ps=500u pd=4
 * near 2 GHz where rsil and MIM move the fundamental little. The poles sit
 * ahead of the followers, so the gate capacitance does not set them.
 
-.subckt ssb_lowpass vcc gnd vbn vcl ctl inp inn outp outn bias
+.subckt ssb_lowpass vcc gnd vbn vcl vkc ctl inp inn outp outn bias
 
 * limiter, pole 1 in its load
 * The cascodes hold the off side's collector about one threshold under vcc.
@@ -80,7 +80,7 @@ XMcasp xp   vcc  kp   gnd sg13_hv_nmos w=60u l=0.45u ng=12 as=13.2p ad=10.2p ps=
 XMlc  lim  vcl  tl   gnd sg13_lv_nmos w=64u l=0.5u ng=8 as=11.6p ad=10.9p ps=70u pd=64u  ; 0.25 V over the tail devices
 XMl   tl   vbn  gnd  gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, 0.4 mA, about fast_cold's need
 XMc   tl   ctl  lims gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; loop share
-XMk   lims vbn  gnd  gnd sg13_lv_nmos w=192u l=1u ng=48 as=65.3p ad=65.3p ps=417u pd=417u  ; 48 units, 1.2 mA cap
+XMk   lims vkc  gnd  gnd sg13_lv_nmos w=192u l=1u ng=48 as=65.3p ad=65.3p ps=417u pd=417u  ; 48 units, cap from the rsil replica in ssb_core
 XRlp  vcc  xp   gnd rsil w=1u l=85.7u b=0         ; 600 ohm
 XRln  vcc  xn   gnd rsil w=1u l=85.7u b=0         ; as XRlp
 XC1   xp   xn   cap_cmim w=5.6u l=5.6u            ; 47 fF differential, which with the cascode drains keeps pole 1 in place
@@ -169,8 +169,8 @@ XMcl vcl  vcl  gnd  gnd sg13_lv_nmos w=3u l=1u ng=1 as=0.6p ad=0.6p ps=6.4u pd=6
 XCcl vcl  gnd  cap_cmim w=18u l=18u               ; 0.5 pF against the cascodes' gate-drain coupling and the ctlg and dcol buses beside vcl
 
 * f0/16 filters, shared by both mixers
-XFi  vcc gnd vbn vcl ctlg i16p i16n i16cp i16cn lpb ssb_lowpass
-XFq  vcc gnd vbn vcl ctlg q16p q16n q16cp q16cn lpb ssb_lowpass
+XFi  vcc gnd vbn vcl vkc ctlg i16p i16n i16cp i16cn lpb ssb_lowpass
+XFq  vcc gnd vbn vcl vkc ctlg q16p q16n q16cp q16cn lpb ssb_lowpass
 
 * polyphase notch for the third harmonic
 * Each gate takes its own phase through R and the phase 90 degrees behind it
@@ -194,8 +194,11 @@ XPCqn i16cp q16fn cap_cmim w=30.8u l=30.8u       ; as XPCip
 * at a tail-line current, so the gate swing follows the degeneration
 * resistors and the lower-pair current holds over corners. The error
 * amplifier integrates on the gates of the limiters' loop share. XMk caps
-* that share, so that the loop cannot drive the limiters into saturation at
-* slow_hot, where the target lies close to the cap.
+* that share, so that the loop cannot drive the limiters into saturation.
+* The cap is a current through an rsil replica (XRk into XMkr), so the cap
+* current times the limiter load stays near 0.85 V at every corner. A cap
+* from the tail line let 1.6 mA reach the hot load (1.2 V) and saturate the
+* limiters at slow_hot, where the target lies close to the cap.
 * The replica carries the detector's hold capacitance, so that both slew
 * alike while the gate common mode settles after power-up. Without it the
 * detector reads low during the drift and the amplitude creeps for 20 ns.
@@ -235,6 +238,10 @@ XRz  ctl  ci   gnd rsil w=0.5u l=71.4u b=0       ; 1 kohm, zero near 160 MHz aga
 XCi  ci   gnd  cap_cmim w=26u l=26u              ; 1 pF beside 1.2 pF of XMc gates
 XPc  gnd  vbn  ctl ctl sg13_lv_pmos w=80u l=0.5u ng=16 as=14.6p ad=13.6p ps=86u pd=80u  ; clamp, takes the whole tail near 1.1 V at typical
 XRbrk ctl  ctlg gnd rsil w=0.5u l=14u b=0        ; 200 ohm, loop-gain probe point, carries no DC current
+
+* limiter swing cap
+XRk  vcc  vkc  gnd rsil w=0.5u l=411u b=0         ; 5.75 kohm, about 0.3 mA at typical
+XMkr vkc  vkc  gnd gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, diode of the XMk pair
 
 * I mixer: I2*I16 -+ Q2*Q16
 XCii tip tin i2p i2n i16fp i16fn vcc gnd vbn gnd ssb_cell   ; pair b held off for matched loading

@@ -510,7 +510,7 @@ def lower_device(sheet, cell, kind, params, nodes, x, active_y, tie_y, choices):
 # over it. The n half mirrors the p half about the middle.
 
 LOWPASS_ORDER = ["XCa", "XRb", "XQf", "XRf", "XR3", "XR2", "XRl", "XQl", "XMcas"]
-LOWPASS_NETS = ["inp", "inn", "lim", "tl", "vcl", "ctl", "vbn", "kp", "kn", "xp", "xn", "n2p", "n2n", "n3p", "n3n",
+LOWPASS_NETS = ["inp", "inn", "lim", "tl", "vcl", "vkc", "ctl", "vbn", "kp", "kn", "xp", "xn", "n2p", "n2n", "n3p", "n3n",
                 "efp", "efn", "sfp", "sfn", "outp", "outn", "bias", "vcc"]
 
 
