@@ -240,7 +240,7 @@ XPc  gnd  vbn  ctl ctl sg13_lv_pmos w=80u l=0.5u ng=16 as=14.6p ad=13.6p ps=86u 
 XRbrk ctl  ctlg gnd rsil w=0.5u l=14u b=0        ; 200 ohm, loop-gain probe point, carries no DC current
 
 * limiter swing cap
-XRk  vcc  vkc  gnd rsil w=0.5u l=411u b=0         ; 5.75 kohm, about 0.3 mA at typical
+XRk  vcc  vkc  gnd rsil w=0.5u l=371u b=0         ; 5.2 kohm, about 0.35 mA at typical
 XMkr vkc  vkc  gnd gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, diode of the XMk pair
 
 * I mixer: I2*I16 -+ Q2*Q16
