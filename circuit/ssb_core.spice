@@ -160,12 +160,12 @@ XCb  vbn  gnd  cap_cmim w=18u l=18u               ; 0.5 pF tail line decoupling
 * A diode to ground takes a tail-line current from a cascoded pmos mirror on
 * vcc, so the gate carries neither the supply ripple nor the lpb ripple. The
 * mirror's cascode has its bulk on its source to hold VDB under 1.6 V.
-XPd1 pa   pa   vcc  vcc sg13_lv_pmos w=12u l=1u ng=3 as=3.4p ad=2.7p ps=18u pd=17u  ; mirror diode
-XPd2 pb   pb   pa   pa  sg13_lv_pmos w=12u l=1u ng=3 as=3.4p ad=2.7p ps=18u pd=17u  ; cascode diode
-XMr2 pb   vbn  gnd  gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.1p ad=4.1p ps=27u pd=26u  ; six units, 150 uA, charges XCcl within the bias line's ramp
-XPm  pm   pa   vcc  vcc sg13_lv_pmos w=12u l=1u ng=3 as=3.4p ad=2.7p ps=18u pd=17u  ; as XPd1
-XPmc vcl  pb   pm   pm  sg13_lv_pmos w=12u l=1u ng=3 as=3.4p ad=2.7p ps=18u pd=17u  ; as XPd2
-XMcl vcl  vcl  gnd  gnd sg13_lv_nmos w=3u l=1u ng=1 as=0.6p ad=0.6p ps=6.4u pd=6.4u  ; diode at nine times the units' density, 0.3 V over the cascodes' VGS
+XPd1 pa   pa   vcc  vcc sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.1p ps=30u pd=28u  ; mirror diode, short for little gate load
+XPd2 pb   pb   pa   pa  sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.1p ps=30u pd=28u  ; cascode diode
+XMr2 pb   vbn  gnd  gnd sg13_lv_nmos w=48u l=1u ng=12 as=10.2p ad=8.2p ps=54u pd=52u  ; 12 units, 0.3 mA, charges the cascode gates within the bias line's ramp
+XPm  pm   pa   vcc  vcc sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.1p ps=30u pd=28u  ; as XPd1
+XPmc vcl  pb   pm   pm  sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.1p ps=30u pd=28u  ; as XPd2
+XMcl vcl  vcl  gnd  gnd sg13_lv_nmos w=6u l=1u ng=2 as=1.3p ad=1.1p ps=8u pd=7u  ; diode at nine times the units' density, 0.3 V over the cascodes' VGS
 XCcl vcl  gnd  cap_cmim w=18u l=18u               ; 0.5 pF against the cascodes' gate-drain coupling and the ctlg and dcol buses beside vcl
 
 * f0/16 filters, shared by both mixers
