@@ -245,6 +245,51 @@ schematic. No figure comes from a model.
      - The frequency is the slope of a least-squares line through every
        rising crossing (0.047 % on the same run), with a test that has the
        same product at the phase where the old estimate gave 0.114 %.
+   * - ssb_core layout
+     - The core bench put the ripple sideband on the f0/2 side of channel 1
+       at -33.7 dBc at slow_cold and -35.3 dBc at slow_hot, and the gates
+       carried a 249.6 MHz tone 37.6 dB under their fundamental.
+     - The limiter's emitter node follows the divider's common mode and
+       carried the whole ripple (12 mV). Its tail drains and the loop-share
+       gates (through their gate-drain capacitance and ctlg) turned it into
+       8 uA of the 0.78 mA tail at 249.6 MHz, an alternating amplitude of
+       the f0/16 square. A bench-only run with a ripple-free f0/16 source
+       gave -40.4 dBc.
+     - A cascode under each limiter, its gate on a diode fed from a
+       cascoded pmos mirror: -39.8 dBc at slow_cold and -38.3 at slow_hot.
+   * - ssb_core layout
+     - The new limiter cascode first held the gate amplitude near zero for
+       the first 8 ns, the integrator wound up and the amplitude settled
+       only after 22 ns at slow_cold.
+     - The cascode's gate diode got its current from a pmos mirror whose
+       cascode diode node had to fall 0.8 V on the tail-line current while
+       the line itself ramped.
+     - The mirror runs at 0.3 mA on short pmos devices.
+   * - ssb_core
+     - The limiter cascodes, sg13_lv_nmos with their gates on vcc and bulk
+       on ground, had VGB of 2.4 to 2.6 V against the kit's 1.6 V.
+     - An lv oxide under the full supply.
+     - sg13_hv_nmos cascodes (3.0 V VGB).
+   * - ssb_core layout
+     - At slow_hot the gate followers' least emitter current was 0.6% of
+       their mean (core bench), and 13.5% at slow_cold.
+     - The lower-pair gates and the 75 ohm notch draw about 1.5 mA at each
+       trough of the fundamental from a 1.5 mA sink.
+     - A 150 ohm notch with half the capacitance gave only 3.6% at slow_hot,
+       because the gate capacitance rather than the notch takes most of the
+       current, and the loop then asked the limiter for a larger swing. The
+       notch stayed at 75 ohm and the sinks carry 2.5 mA: 41% at slow_cold
+       and 28% at slow_hot.
+   * - ssb_core layout
+     - With the hv cascodes the limiters saturated at slow_hot (collector
+       swinging 0.3 V with the load, base-collector near 0.7 V forward) and
+       the gate followers exceeded the kit's 1.6 V VCE.
+     - The loop share was capped at a tail-line current, 1.6 mA in all,
+       which is 1.2 V across the hot 780 ohm loads, past the hv cascode's
+       headroom.
+     - The cap is a mirror of a current through an rsil replica of the load
+       (XRk into XMkr), about 0.85 V times the load at every corner. No
+       SOA warning at slow_hot.
 
 2 Measurements and flow
 =======================

@@ -17,6 +17,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import numpy as np  # noqa: E402
+
 import lomeas  # noqa: E402
 
 
@@ -246,12 +248,26 @@ def core_ripple(table, found):
         figures[f"{channel}_gate_ripple_dbc"] = max(gates)
         worst["gate_ripple_dbc"].append(max(gates))
 
-        control = lomeas.Spectrum(time, lomeas.column(table, "ctl"), start)
-        figures[f"{channel}_ctl_ripple_mv"] = 1000.0 * control.magnitude(lomeas.F_REP)
+        figures[f"{channel}_ctl_ripple_mv"] = 1000.0 * ripple_tone(time, lomeas.column(table, "ctl"), start)
         worst["ctl_ripple_mv"].append(figures[f"{channel}_ctl_ripple_mv"])
 
     figures.update((name, max(values)) for name, values in worst.items())
     return figures
+
+
+def ripple_tone(time, value, start):
+    """Peak volts of the 249.6 MHz tone in one window, less the window's drift.
+
+    ctl still creeps by some millivolts where the loop sits at its cap, and a
+    ramp leaks into every bin of a window. The drift is the step from the
+    window's start to one period later, which a periodic signal does not
+    have, taken out as a straight line.
+    """
+    samples = lomeas.SAMPLES
+    span = lomeas.resample(time, value, start, lomeas.T_REP * (samples + 1) / samples, samples + 1)
+    steps = np.arange(samples)
+    window = span[:-1] - (span[-1] - span[0]) * steps / samples
+    return 2.0 * abs(np.fft.rfft(window)[1]) / samples
 
 
 def follower_shares(table, found):

@@ -257,6 +257,16 @@ def test_ripple_and_follower_worst_in_both_orders(tmp_path, low, high):
     assert found["follower_least_share"] == pytest.approx(0.05, abs=2e-3)
 
 
+@pytest.mark.parametrize("slope", [4.0e-3, -4.0e-3])
+def test_ctl_drift_stays_out_of_its_ripple(tmp_path, slope):
+    # 4 mV of drift over one window would read about 1.3 mV at 249.6 MHz
+    table = core_table({})
+    table["ctl"] = table["ctl"] + slope * table["time"] / T_REP
+    write_run(tmp_path, table)
+    found = figures(tmp_path)
+    assert found["ctl_ripple_mv"] == pytest.approx(2.0, rel=5e-3)
+
+
 def test_follower_without_current_fails(tmp_path):
     table = core_table({})
     table["follow_qn"] = -table["follow_qn"]
