@@ -250,46 +250,51 @@ schematic. No figure comes from a model.
        at -33.7 dBc at slow_cold and -35.3 dBc at slow_hot, and the gates
        carried a 249.6 MHz tone 37.6 dB under their fundamental.
      - The limiter's emitter node follows the divider's common mode and
-       carried the whole ripple (12 mV). Its tail drains and the loop-share
+       carried the whole ripple (12 mV). The tail drains and the loop-share
        gates (through their gate-drain capacitance and ctlg) turned it into
        8 uA of the 0.78 mA tail at 249.6 MHz, an alternating amplitude of
        the f0/16 square. A bench-only run with a ripple-free f0/16 source
-       gave -40.4 dBc.
-     - A cascode under each limiter, its gate on a diode fed from a
-       cascoded pmos mirror: -39.8 dBc at slow_cold and -38.3 at slow_hot.
+       gave -40.4 dBc at slow_cold, and one with ctl held by 1 nF gave
+       -34.7.
+     - A cascode under each limiter tail, its gate on a diode fed from a
+       cascoded pmos mirror on vcc: -39.6 dBc at slow_cold, -39.5 at
+       slow_hot, -41.3 at typical and -41.4 at fast_cold. The core's share
+       is still short of its -52 dBc budget.
    * - ssb_core layout
-     - The new limiter cascode first held the gate amplitude near zero for
-       the first 8 ns, the integrator wound up and the amplitude settled
-       only after 22 ns at slow_cold.
-     - The cascode's gate diode got its current from a pmos mirror whose
+     - With the new cascode the gate amplitude stayed near zero for the
+       first 6 ns, the integrator wound up and the amplitude settled only
+       after 22 ns at slow_cold.
+     - The cascode's gate diode took its current from a pmos mirror whose
        cascode diode node had to fall 0.8 V on the tail-line current while
        the line itself ramped.
-     - The mirror runs at 0.3 mA on short pmos devices.
+     - The mirror runs at 0.3 mA on short pmos devices: 18 ns.
    * - ssb_core
      - The limiter cascodes, sg13_lv_nmos with their gates on vcc and bulk
        on ground, had VGB of 2.4 to 2.6 V against the kit's 1.6 V.
      - An lv oxide under the full supply.
-     - sg13_hv_nmos cascodes (3.0 V VGB).
+     - sg13_hv_nmos cascodes (3.0 V VGB). Their drains and sources still
+       exceed the hv card's 1.6 V VDB and VSB (2.6 and 1.8 V at fast_cold).
    * - ssb_core layout
      - At slow_hot the gate followers' least emitter current was 0.6% of
-       their mean (core bench), and 13.5% at slow_cold.
+       their mean, and 13.5% at slow_cold.
      - The lower-pair gates and the 75 ohm notch draw about 1.5 mA at each
        trough of the fundamental from a 1.5 mA sink.
      - A 150 ohm notch with half the capacitance gave only 3.6% at slow_hot,
-       because the gate capacitance rather than the notch takes most of the
-       current, and the loop then asked the limiter for a larger swing. The
-       notch stayed at 75 ohm and the sinks carry 2.5 mA: 41% at slow_cold
-       and 28% at slow_hot.
+       because the gate capacitance takes most of the current, and the loop
+       then asked the limiter for a larger swing. The notch stays at 75 ohm
+       and the sinks carry 2.5 mA: 25% at slow_hot and 37 to 41% at the
+       other corners.
    * - ssb_core layout
      - With the hv cascodes the limiters saturated at slow_hot (collector
-       swinging 0.3 V with the load, base-collector near 0.7 V forward) and
-       the gate followers exceeded the kit's 1.6 V VCE.
+       swinging 0.3 V with the load) and the gate followers exceeded the
+       kit's 1.6 V VCE some 2500 times in operation.
      - The loop share was capped at a tail-line current, 1.6 mA in all,
        which is 1.2 V across the hot 780 ohm loads, past the hv cascode's
        headroom.
      - The cap is a mirror of a current through an rsil replica of the load
        (XRk into XMkr), about 0.85 V times the load at every corner. No
-       SOA warning at slow_hot.
+       SOA warning at slow_hot, and the gate loop settles within 18 ns
+       there, while the gate amplitude stays at its cap (619 mVppd).
 
 2 Measurements and flow
 =======================
