@@ -63,7 +63,7 @@ XMt  tail vbn gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=70p ad=68p ps=500u pd=4
 
 .subckt ssb_lowpass vcc gnd vbn vcl vkc ctl inp inn outp outn bias
 
-* limiter, pole 1 in its load
+* limiter
 * The cascodes hold the off side's collector about one threshold under vcc.
 * On vcc it would sit two VBE over the tail, past the kit's 1.6 V VCE in the
 * cold. HBT cascodes would instead forward-bias a base-collector junction by
@@ -71,8 +71,10 @@ XMt  tail vbn gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=70p ad=68p ps=500u pd=4
 * because their gates sit on vcc, 2.6 V over the bulk, past the lv oxide.
 XQlp   kn   inp  lim  gnd npn13G2 Nx=1            ; switches fully on the 0.4 to 0.5 Vppd follower swing
 XQln   kp   inn  lim  gnd npn13G2 Nx=1            ; as XQlp
-XMcasn xn   vcc  kn   gnd sg13_hv_nmos w=60u l=0.45u ng=12 as=13.2p ad=10.2p ps=78u pd=60u  ; one hv threshold under vcc, limiter VCE near 0.9 V
+XMcasn xn   vcc  kn   gnd sg13_hv_nmos w=60u l=0.45u ng=12 as=13.2p ad=10.2p ps=78u pd=60u  ; one hv threshold under vcc, limiter VCE 0.5 to 0.8 V
 XMcasp xp   vcc  kp   gnd sg13_hv_nmos w=60u l=0.45u ng=12 as=13.2p ad=10.2p ps=78u pd=60u  ; as XMcasn
+
+* limiter tail
 * The emitter node follows the divider's common mode, and with it the whole
 * supply ripple. The cascode keeps that ripple off the tail devices, whose
 * drains and loop-share gates otherwise turned it into 1% of tail current
@@ -81,6 +83,8 @@ XMlc  lim  vcl  tl   gnd sg13_lv_nmos w=64u l=0.5u ng=8 as=11.6p ad=10.9p ps=70u
 XMl   tl   vbn  gnd  gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, 0.4 mA, about fast_cold's need
 XMc   tl   ctl  lims gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; loop share
 XMk   lims vkc  gnd  gnd sg13_lv_nmos w=192u l=1u ng=48 as=65.3p ad=65.3p ps=417u pd=417u  ; 48 units, cap from the rsil replica in ssb_core
+
+* limiter load, pole 1
 XRlp  vcc  xp   gnd rsil w=1u l=85.7u b=0         ; 600 ohm
 XRln  vcc  xn   gnd rsil w=1u l=85.7u b=0         ; as XRlp
 XC1   xp   xn   cap_cmim w=5.6u l=5.6u            ; 47 fF differential, which with the cascode drains keeps pole 1 in place
@@ -165,7 +169,7 @@ XPd2 pb   pb   pa   pa  sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.1p ps=30u pd
 XMr2 pb   vbn  gnd  gnd sg13_lv_nmos w=48u l=1u ng=12 as=10.2p ad=8.2p ps=54u pd=52u  ; 12 units, 0.3 mA, charges the cascode gates within the bias line's ramp
 XPm  pm   pa   vcc  vcc sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.1p ps=30u pd=28u  ; as XPd1
 XPmc vcl  pb   pm   pm  sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.1p ps=30u pd=28u  ; as XPd2
-XMcl vcl  vcl  gnd  gnd sg13_lv_nmos w=6u l=1u ng=2 as=1.3p ad=1.1p ps=8u pd=7u  ; diode at nine times the units' density, 0.3 V over the cascodes' VGS
+XMcl vcl  vcl  gnd  gnd sg13_lv_nmos w=6u l=1u ng=2 as=1.3p ad=1.1p ps=8u pd=7u  ; diode at eight times the units' density, tail node near 0.25 V
 XCcl vcl  gnd  cap_cmim w=18u l=18u               ; 0.5 pF against the cascodes' gate-drain coupling and the ctlg and dcol buses beside vcl
 
 * f0/16 filters, shared by both mixers
