@@ -14,16 +14,18 @@ ssb_core alone: tank waveforms of both mixers on channels 1 and 3
 .param clean16  = 0
 .param ctl_hold = 0
 .param ctl_from = 1.0
+.param ripple_at = 0
 
 * ============================================================================
 * supply, bias
 * ============================================================================
+* ripple_at moves the ripple's edges against the f0/16 edges (diagnostic only)
 Vramp  vramp 0     pwl(0 0 2n {vdd})
-Vrip   vcc   vramp pulse(-10m 10m 0 100p 100p {period/2 - 100p} {period})
+Vrip   vcc   vramp pulse(-10m 10m {ripple_at} 100p 100p {period/2 - 100p} {period})
 
-* Diagnostic only: clean16=1 feeds the f0/16 source from the ramp without the
-* ripple, which parts the core's own ripple share from the common mode that
-* reaches it on the f0/16 inputs.
+* Diagnostic only: clean16=1 feeds the f0/16 source from the ramp without
+* the ripple, which parts the core's own ripple share from the common mode
+* that reaches it on the f0/16 inputs.
 B16    vcc16 0     v = clean16*v(vramp) + (1 - clean16)*v(vcc)
 
 Ibias  vcc   ibias 100u
