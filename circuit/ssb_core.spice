@@ -82,7 +82,7 @@ XMcasp xp   vcc  kp   gnd sg13_hv_nmos w=60u l=0.45u ng=12 as=13.2p ad=10.2p ps=
 XMlc  lim  vcl  tl   gnd sg13_lv_nmos w=64u l=0.5u ng=8 as=11.6p ad=10.9p ps=70u pd=64u  ; 0.25 V over the tail devices
 XMl   tl   vbn  gnd  gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, 0.4 mA, about fast_cold's need
 XMc   tl   ctl  lims gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; loop share
-XMk   lims vkc  gnd  gnd sg13_lv_nmos w=192u l=1u ng=48 as=65.3p ad=65.3p ps=417u pd=417u  ; 48 units, cap from the rsil replica in ssb_core
+XMk   lims vkc  gnd  gnd sg13_lv_nmos w=192u l=1u ng=24 as=65.3p ad=65.3p ps=395u pd=395u  ; 48 units in 8 um fingers, cap from the rsil replica in ssb_core
 
 * limiter load, pole 1
 XRlp  vcc  xp   gnd rsil w=1u l=85.7u b=0         ; 600 ohm
@@ -115,8 +115,8 @@ XQfn3 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
 XQfn4 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
 XRfp  efp  sfp  gnd rsil w=2u l=51.4u b=0         ; 180 ohm, keeps the sink's VDS under 1.3 V at fast_cold
 XRfn  efn  sfn  gnd rsil w=2u l=51.4u b=0         ; as XRfp
-XMfp  sfp  vbn  gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=136p ad=136p ps=868u pd=868u  ; 100 units, 2.5 mA
-XMfn  sfn  vbn  gnd gnd sg13_lv_nmos w=400u l=1u ng=100 as=136p ad=136p ps=868u pd=868u  ; as XMfp
+XMfp  sfp  vbn  gnd gnd sg13_lv_nmos w=400u l=1u ng=50 as=136p ad=136p ps=821u pd=821u  ; 100 units in 8 um fingers, 2.5 mA
+XMfn  sfn  vbn  gnd gnd sg13_lv_nmos w=400u l=1u ng=50 as=136p ad=136p ps=821u pd=821u  ; as XMfp
 
 * AC coupling
 XCap  efp  outp cap_cmim w=75u l=75u              ; 8.4 pF
@@ -199,7 +199,7 @@ XPCqn i16cp q16fn cap_cmim w=30.8u l=30.8u       ; as XPCip
 * resistors and the lower-pair current holds over corners. The error
 * amplifier integrates on the gates of the limiters' loop share. XMk caps
 * that share, so that the loop cannot drive the limiters into saturation.
-* The cap is a current through an rsil replica (XRk into XMkr), so the cap
+* The cap is a current through an rsil replica (XRk1, XRk2 into XMkr), so the cap
 * current times the limiter load stays near 0.85 V at every corner. A cap
 * from the tail line let 1.6 mA reach the hot load (1.2 V) and saturate the
 * limiters at slow_hot, where the target lies close to the cap.
@@ -244,7 +244,8 @@ XPc  gnd  vbn  ctl ctl sg13_lv_pmos w=80u l=0.5u ng=16 as=14.6p ad=13.6p ps=86u 
 XRbrk ctl  ctlg gnd rsil w=0.5u l=14u b=0        ; 200 ohm, loop-gain probe point, carries no DC current
 
 * limiter swing cap
-XRk  vcc  vkc  gnd rsil w=0.5u l=371u b=0         ; 5.2 kohm, about 0.35 mA at typical
+XRk1 vcc  vkm  gnd rsil w=0.5u l=185.5u b=0       ; 2.6 kohm, half of 5.2 kohm for about 0.35 mA at typical
+XRk2 vkm  vkc  gnd rsil w=0.5u l=185.5u b=0       ; as XRk1, two halves to keep the bias block low
 XMkr vkc  vkc  gnd gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, diode of the XMk pair
 
 * I mixer: I2*I16 -+ Q2*Q16
