@@ -295,6 +295,24 @@ schematic. No figure comes from a model.
        (XRk into XMkr), about 0.85 V times the load at every corner. No
        SOA warning at slow_hot, and the gate loop settles within 18 ns
        there, while the gate amplitude stays at its cap (619 mVppd).
+   * - ssb_core layout
+     - With 2.5 mA gate follower sinks and the rsil swing cap the drawn core
+       grew from 773 by 955 um to 1044 by 1028 um.
+     - The 100-unit sinks in 4 um fingers set the width of each filter
+       block, and the 5.2 kohm cap resistor in one piece the height of the
+       bias block.
+     - The sinks and the cap device in 8 um fingers and the resistor in two
+       halves: 773 by 965 um.
+   * - ssb_core layout
+     - A short core bench with the kit's PSP limits switched on (SWSOA=1,
+       fast_cold, 20 to 30 ns) still names the lower pairs (VGB 1.78 V,
+       VDB and VSB 1.71 V), the gate-bias sinks XMr and XMg (VDS 1.73 and
+       1.71 V) and the hv limiter cascodes (VDB 2.61 V, VSB 1.81 V). In
+       power-up the pmos mirror's cascode, its sink and the follower sinks
+       pass 1.6 V as well.
+     - Every lv nmos node above 1.6 V at the 2.625 V supply, and the hv
+       card's 1.6 V junction limits under drains on vcc.
+     - Open.
 
 2 Measurements and flow
 =======================
