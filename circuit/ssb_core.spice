@@ -164,12 +164,12 @@ XCb  vbn  gnd  cap_cmim w=18u l=18u               ; 0.5 pF tail line decoupling
 * A diode to ground takes a tail-line current from a cascoded pmos mirror on
 * vcc, so the gate carries neither the supply ripple nor the lpb ripple. The
 * mirror's cascode has its bulk on its source to hold VDB under 1.6 V.
-XPd1 pa   pa   vcc  vcc sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.1p ps=30u pd=28u  ; mirror diode, short for little gate load
-XPd2 pb   pb   pa   pa  sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.1p ps=30u pd=28u  ; cascode diode
-XMr2 pb   vbn  gnd  gnd sg13_lv_nmos w=48u l=1u ng=12 as=10.2p ad=8.2p ps=54u pd=52u  ; 12 units, 0.3 mA, charges the cascode gates within the bias line's ramp
-XPm  pm   pa   vcc  vcc sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.1p ps=30u pd=28u  ; as XPd1
-XPmc vcl  pb   pm   pm  sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.1p ps=30u pd=28u  ; as XPd2
-XMcl vcl  vcl  gnd  gnd sg13_lv_nmos w=6u l=1u ng=2 as=1.3p ad=1.1p ps=8u pd=7u  ; diode at eight times the units' density, tail node near 0.25 V
+XPd1 pa   pa   vcc  vcc sg13_lv_pmos w=36u l=0.5u ng=9 as=6.9p ad=6.1p ps=45u pd=42u  ; mirror diode, short for little gate load
+XPd2 pb   pb   pa   pa  sg13_lv_pmos w=36u l=0.5u ng=9 as=6.9p ad=6.1p ps=45u pd=42u  ; cascode diode
+XMr2 pb   vbn  gnd  gnd sg13_lv_nmos w=72u l=1u ng=18 as=15.3p ad=12.3p ps=81u pd=78u  ; 18 units, 0.45 mA, charges the cascode gates within the bias line's ramp
+XPm  pm   pa   vcc  vcc sg13_lv_pmos w=36u l=0.5u ng=9 as=6.9p ad=6.1p ps=45u pd=42u  ; as XPd1
+XPmc vcl  pb   pm   pm  sg13_lv_pmos w=36u l=0.5u ng=9 as=6.9p ad=6.1p ps=45u pd=42u  ; as XPd2
+XMcl vcl  vcl  gnd  gnd sg13_lv_nmos w=9u l=1u ng=3 as=2.0p ad=1.6p ps=12u pd=11u  ; diode at eight times the units' density, tail node near 0.25 V
 XCcl vcl  gnd  cap_cmim w=18u l=18u               ; 0.5 pF against the cascodes' gate-drain coupling and the ctlg and dcol buses beside vcl
 
 * f0/16 filters, shared by both mixers
@@ -244,9 +244,9 @@ XPc  gnd  vbn  ctl ctl sg13_lv_pmos w=80u l=0.5u ng=16 as=14.6p ad=13.6p ps=86u 
 XRbrk ctl  ctlg gnd rsil w=0.5u l=14u b=0        ; 200 ohm, loop-gain probe point, carries no DC current
 
 * limiter swing cap
-XRk1 vcc  vkm  gnd rsil w=0.5u l=185.5u b=0       ; 2.6 kohm, half of 5.2 kohm for about 0.35 mA at typical
-XRk2 vkm  vkc  gnd rsil w=0.5u l=185.5u b=0       ; as XRk1, two halves to keep the bias block low
-XMkr vkc  vkc  gnd gnd sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=139u pd=139u  ; 16 units, diode of the XMk pair
+XRk1 vcc  vkm  gnd rsil w=0.5u l=176.5u b=0       ; 2.47 kohm, half of 4.94 kohm for about 0.37 mA at typical
+XRk2 vkm  vkc  gnd rsil w=0.5u l=176.5u b=0       ; as XRk1, two halves to keep the bias block low
+XMkr vkc  vkc  gnd gnd sg13_lv_nmos w=64u l=1u ng=8 as=21.8p ad=21.8p ps=131u pd=131u  ; 16 units in the fingers of XMk, diode of the XMk pair
 
 * I mixer: I2*I16 -+ Q2*Q16
 XCii tip tin i2p i2n i16fp i16fn vcc gnd vbn gnd ssb_cell   ; pair b held off for matched loading
