@@ -170,7 +170,7 @@ XMr2 pb   vbn  gnd  gnd sg13_lv_nmos w=72u l=1u ng=18 as=15.3p ad=12.3p ps=81u p
 XPm  pm   pa   vcc  vcc sg13_lv_pmos w=36u l=0.5u ng=9 as=6.9p ad=6.1p ps=45u pd=42u  ; as XPd1
 XPmc vcl  pb   pm   pm  sg13_lv_pmos w=36u l=0.5u ng=9 as=6.9p ad=6.1p ps=45u pd=42u  ; as XPd2
 XMcl vcl  vcl  gnd  gnd sg13_lv_nmos w=9u l=1u ng=3 as=2.0p ad=1.6p ps=12u pd=11u  ; diode at eight times the units' density, tail node near 0.25 V
-XCcl vcl  gnd  cap_cmim w=18u l=18u               ; 0.5 pF against the cascodes' gate-drain coupling and the ctlg and dcol buses beside vcl
+XCcl vcl  gnd  cap_cmim w=13u l=13u               ; 0.25 pF against the cascodes' gate-drain coupling and the ctlg and dcol buses beside vcl
 
 * f0/16 filters, shared by both mixers
 XFi  vcc gnd vbn vcl vkc ctlg i16p i16n i16cp i16cn lpb ssb_lowpass
