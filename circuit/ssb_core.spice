@@ -238,7 +238,7 @@ XPa  ctl  dref ot  ot  sg13_lv_pmos w=60u l=0.5u ng=12 as=11.2p ad=10.2p ps=66u 
 XPb  om   repf ot  ot  sg13_lv_pmos w=60u l=0.5u ng=12 as=11.2p ad=10.2p ps=66u pd=60u  ; as XPa
 XNm  om   om   gnd gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.1p ad=4.1p ps=27u pd=26u     ; mirror
 XNo  ctl  om   gnd gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.1p ad=4.1p ps=27u pd=26u     ; as XNm
-XRz  ctl  ci   gnd rsil w=0.5u l=71.4u b=0       ; 1 kohm, zero near 160 MHz against the detector lag
+XRz  ctl  ci   gnd rsil w=0.5u l=107u b=0        ; 1.5 kohm, zero near 110 MHz against the detector lag, damps the start-up overshoot
 XCi  ci   gnd  cap_cmim w=26u l=26u              ; 1 pF beside 1.2 pF of XMc gates
 XPc  gnd  vbn  ctl ctl sg13_lv_pmos w=80u l=0.5u ng=16 as=14.6p ad=13.6p ps=86u pd=80u  ; clamp, takes the whole tail near 1.1 V at typical
 XRbrk ctl  ctlg gnd rsil w=0.5u l=14u b=0        ; 200 ohm, loop-gain probe point, carries no DC current
