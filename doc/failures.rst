@@ -257,8 +257,8 @@ schematic. No figure comes from a model.
        gave -40.4 dBc at slow_cold, and one with ctl held by 1 nF gave
        -34.7.
      - A cascode under each limiter tail, its gate on a diode fed from a
-       cascoded pmos mirror on vcc: -39.6 dBc at slow_cold, -39.5 at
-       slow_hot, -41.3 at typical and -41.4 at fast_cold. The core's share
+       cascoded pmos mirror on vcc: -39.8 dBc at slow_cold, -39.4 at
+       slow_hot, -41.4 at typical and -42.3 at fast_cold. The core's share
        is still short of its -52 dBc budget.
    * - ssb_core layout
      - With the new cascode the gate amplitude stayed near zero for the
@@ -267,7 +267,9 @@ schematic. No figure comes from a model.
      - The cascode's gate diode took its current from a pmos mirror whose
        cascode diode node had to fall 0.8 V on the tail-line current while
        the line itself ramped.
-     - The mirror runs at 0.3 mA on short pmos devices: 18 ns.
+     - The mirror runs at 0.45 mA on short pmos devices, and the error
+       amplifier's lead zero is 1.5 kohm against the overshoot that
+       remained: 16 ns.
    * - ssb_core
      - The limiter cascodes, sg13_lv_nmos with their gates on vcc and bulk
        on ground, had VGB of 2.4 to 2.6 V against the kit's 1.6 V.
@@ -282,7 +284,7 @@ schematic. No figure comes from a model.
      - A 150 ohm notch with half the capacitance gave only 3.6% at slow_hot,
        because the gate capacitance takes most of the current, and the loop
        then asked the limiter for a larger swing. The notch stays at 75 ohm
-       and the sinks carry 2.5 mA: 25% at slow_hot and 37 to 41% at the
+       and the sinks carry 2.5 mA: 29% at slow_hot and 45 to 50% at the
        other corners.
    * - ssb_core layout
      - With the hv cascodes the limiters saturated at slow_hot (collector
@@ -293,8 +295,8 @@ schematic. No figure comes from a model.
        headroom.
      - The cap is a mirror of a current through an rsil replica of the load
        (XRk into XMkr), about 0.85 V times the load at every corner. No
-       SOA warning at slow_hot, and the gate loop settles within 18 ns
-       there, while the gate amplitude stays at its cap (619 mVppd).
+       SOA warning at slow_hot, where the gate loop settles within 18 ns
+       and the gate amplitude creeps by 1% near the cap (638 mVppd).
    * - ssb_core layout
      - With 2.5 mA gate follower sinks and the rsil swing cap the drawn core
        grew from 773 by 955 um to 1044 by 1028 um.
