@@ -104,8 +104,9 @@ XC3   n3p  n3n  cap_cmim w=3.2u l=3.2u            ; 15 fF differential, plus abo
 * otherwise moves the follower pole and the f0/16 phase between I and Q.
 * The gates and the notch draw about 1.5 mA at each trough of the
 * fundamental, which took a 1.5 mA sink to 1% of its current at slow_hot,
-* so the sinks carry 2.5 mA.
-XQfp1 vcc  n3p  efp  gnd npn13G2 Nx=1             ; 2.5 mA in four
+* so the sinks are 100 units. In 8 um fingers they carry 3.1 mA at typical,
+* more than a hundred 4 um tail-line units.
+XQfp1 vcc  n3p  efp  gnd npn13G2 Nx=1             ; 3.1 mA in four
 XQfp2 vcc  n3p  efp  gnd npn13G2 Nx=1             ; as XQfp1
 XQfp3 vcc  n3p  efp  gnd npn13G2 Nx=1             ; as XQfp1
 XQfp4 vcc  n3p  efp  gnd npn13G2 Nx=1             ; as XQfp1
@@ -115,7 +116,7 @@ XQfn3 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
 XQfn4 vcc  n3n  efn  gnd npn13G2 Nx=1             ; as XQfp1
 XRfp  efp  sfp  gnd rsil w=2u l=51.4u b=0         ; 180 ohm, keeps the sink's VDS under 1.3 V at fast_cold
 XRfn  efn  sfn  gnd rsil w=2u l=51.4u b=0         ; as XRfp
-XMfp  sfp  vbn  gnd gnd sg13_lv_nmos w=400u l=1u ng=50 as=136p ad=136p ps=821u pd=821u  ; 100 units in 8 um fingers, 2.5 mA
+XMfp  sfp  vbn  gnd gnd sg13_lv_nmos w=400u l=1u ng=50 as=136p ad=136p ps=821u pd=821u  ; 100 units in 8 um fingers
 XMfn  sfn  vbn  gnd gnd sg13_lv_nmos w=400u l=1u ng=50 as=136p ad=136p ps=821u pd=821u  ; as XMfp
 
 * AC coupling

@@ -284,8 +284,8 @@ schematic. No figure comes from a model.
      - A 150 ohm notch with half the capacitance gave only 3.6% at slow_hot,
        because the gate capacitance takes most of the current, and the loop
        then asked the limiter for a larger swing. The notch stays at 75 ohm
-       and the sinks carry 2.5 mA: 29% at slow_hot and 45 to 50% at the
-       other corners.
+       and the sinks are 100 units (3.1 mA at typical): 29% at slow_hot and
+       45 to 50% at the other corners.
    * - ssb_core layout
      - With the hv cascodes the limiters saturated at slow_hot (collector
        swinging 0.3 V with the load) and the gate followers exceeded the
