@@ -34,6 +34,12 @@ Vrx      vrx 0 pwl(0 0 2n 2.5)
 Xrx_i    vrx 0 lo_i_p lo_i_n rx_quad
 Xrx_q    vrx 0 lo_q_p lo_q_n rx_quad
 
+* clk16 pin load: 100 fF and one kit flop's clock input, on their own supply
+* so that the IP's vlogic power leaves out the user's flop
+Cpin     clk16 0 100f
+Vuser    vuser 0 pwl(0 0 2n {vlogic})
+Xuser    user_q user_qn clk16 user_qn vuser vuser 0 sg13g2_dfrbp_1
+
 * the IP
 Xdut     vcc 0 vlogic clk_p clk_n ibias chan1 chan0 rst_n trim2 trim1 trim0
 +        lo_i_p lo_i_n lo_q_p lo_q_n clk16 orphase

@@ -5,10 +5,11 @@
 * ----------------------------------------------------------------------------
 * CML to CMOS converter
 * ----------------------------------------------------------------------------
-* The Q16 pair carries an identical copy with its output left unloaded, so
+* clk16 is the pin and clkrt the retimer's clock, each from its own buffer.
+* The Q16 pair carries an identical copy with its outputs left unloaded, so
 * that I16 and Q16 see the same input load.
 
-.subckt cml2cmos vcc gnd vlogic vbn inp inn clk16
+.subckt cml2cmos vcc gnd vlogic vbn inp inn clk16 clkrt
 * input pair, mirror load
 XMinp  d1  inp src  gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36e-12 ad=0.8e-12 ps=8.6u pd=4.8u    ; 0.3 V of 0.5 V drive steers the whole tail
 XMinn  d2  inn src  gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36e-12 ad=0.8e-12 ps=8.6u pd=4.8u    ; matches XMinp
@@ -20,13 +21,20 @@ XMtail src vbn gnd  gnd sg13_lv_nmos w=48u l=1u ng=12 as=9.6e-12 ad=8.16e-12 ps=
 XMp1   sq  d2  vcc  vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u ; drives the thick-gate inverter below
 XMn1   sq  d2  gnd  gnd sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
 
-* to the logic supply: the thick gate takes the 2.5 V swing
-XMp2   clk16 sq vlogic vlogic sg13_hv_pmos w=6u l=0.45u ng=2 as=2.04e-12 ad=1.2e-12 ps=12.6u pd=6.8u ; weak hv pmos at 1.2 V, made wide
-XMn2   clk16 sq gnd    gnd    sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u ; two flops and wiring
+* to the logic supply
+* The thick gates take the 2.5 V swing of sq. Their pmos has only vlogic of
+* gate drive, so this stage drives one kit buffer input and nothing else.
+XMp2   lv  sq  vlogic vlogic sg13_hv_pmos w=16u l=0.45u ng=4 as=4.4e-12 ad=3.2e-12 ps=26u pd=18u    ; only vlogic of gate drive, wide to match the nmos edge
+XMn2   lv  sq  gnd    gnd    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u ; 2.5 V of gate drive, narrow for 50% duty at slow_cold
+
+* kit buffers on vlogic
+Xsplit ck    lv vlogic gnd sg13g2_buf_2                                                             ; the one input on lv
+Xpin   clk16 ck vlogic gnd sg13g2_buf_8                                                             ; 100 fF and a kit flop at the pin
+Xret   clkrt ck vlogic gnd sg13g2_buf_2                                                             ; two retimer flops
 
 * decoupling and wiring
 XCdec  vbn gnd cap_cmim w=14u l=14u                                                                 ; 0.3 pF local bias decoupling
-Cwire  clk16 gnd 10f                                                                                ; estimated wire load to the flops
+Cwire  clkrt gnd 10f                                                                                ; estimated wire load to the flops
 .ends cml2cmos
 
 * ----------------------------------------------------------------------------

@@ -35,9 +35,9 @@ Xbuf_i   vcc gnd vbn mip min lo_i_p lo_i_n outbuf
 Xbuf_q   vcc gnd vbn mqp mqn lo_q_p lo_q_n outbuf
 
 * channel select
-Xconv    vcc gnd vlogic vbn i16p i16n clk16 cml2cmos
-Xconv_q  vcc gnd vlogic vbn q16p q16n clk16_dummy cml2cmos
-Xretime  clk16 rst_n chan1 chan0 sideband direct vlogic gnd chan_retimer
+Xconv    vcc gnd vlogic vbn i16p i16n clk16 clkrt cml2cmos
+Xconv_q  vcc gnd vlogic vbn q16p q16n clk16_dummy clkrt_dummy cml2cmos
+Xretime  clkrt rst_n chan1 chan0 sideband direct vlogic gnd chan_retimer
 Xshift_s vcc gnd vlogic sideband sb sbb level_up
 Xshift_d vcc gnd vlogic direct dir dirb level_up
 .ends orphase
