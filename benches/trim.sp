@@ -13,7 +13,7 @@ Vrst     rst_n 0 pwl(0 0 12n 0 12.1n {vlogic})
 Vchan1   chan1 0 pwl(0 0 24.5n 0 24.6n {vlogic})
 Vchan0   chan0 0 pwl(0 0 2n {vlogic})
 
-.option method=trap reltol=1e-3 klu
+.option method=trap reltol=1e-3
 .control
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
 tran 4p 35.1n 0 4p uic

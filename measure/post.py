@@ -15,6 +15,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import lomeas  # noqa: E402
@@ -255,6 +257,186 @@ def soa_log(folder):
     return warnings
 
 
+# ----------------------------------------------------------------------------
+# MOS limits
+# ----------------------------------------------------------------------------
+
+MOS_WARNING = re.compile(r"OSDI\(debug\) n\.(\S+)\.n(sg13_(lv|hv)_[np]mos): PSP103VA: "
+                         r"(V[gdsb]{2})=(\S+) has exceeded (V[gdsb]{2})_max=(\S+)\s*$")
+MOS_MARKS = ("xmsoa_start", "xmsoa_end")
+
+# The hv cards give VDB and VSB 1.6 V, the lv value, against 3.0 V for VDS.
+# An hv nmos with its source on gnd at VDS = 3.0 V has VDB = 3.0 V, so the
+# card contradicts itself; hv junctions are judged at 3.0 V and those between
+# 1.6 and 3.0 V are printed apart (doc/design_review.rst, MOS limits).
+HV_JUNCTION_LIMIT = 3.0
+
+
+def mos_warnings(path):
+    """(line, device, kind, limit, volts) of each PSP limit warning, and the lines of each mark."""
+    try:
+        with open(path, errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise lomeas.MeasureError(f"{path}: {error.strerror}") from error
+    warnings = []
+    marks = {name: [] for name in MOS_MARKS}
+    for number, line in enumerate(lines):
+        if "PSP103VA" not in line:
+            continue
+        found = MOS_WARNING.search(line)
+        if found is None or found.group(4).lower() != found.group(6).lower():
+            raise lomeas.MeasureError(f"unreadable warning: {line.strip()}")
+        device, kind, limit = found.group(1).lower(), found.group(3), found.group(4).lower()
+        try:
+            volts = abs(float(found.group(5)))
+            float(found.group(7))
+        except ValueError as error:
+            raise lomeas.MeasureError(f"unreadable warning: {line.strip()}") from error
+        if device in marks:
+            marks[device].append(number)
+        else:
+            warnings.append((number, device, kind, limit, volts))
+    return warnings, marks
+
+
+def mos_soa_figures(path):
+    """MOS limit excesses by device and limit, in power-up and in operation."""
+    warnings, marks = mos_warnings(path)
+    if not marks["xmsoa_start"] or not marks["xmsoa_end"]:
+        raise lomeas.MeasureError("the log lacks a mark device's warning, so the limits were not checked")
+    start = marks["xmsoa_start"][0]
+    if marks["xmsoa_end"][-1] < start:
+        raise lomeas.MeasureError("the end mark precedes the start mark")
+
+    worst = {}
+    for number, device, kind, limit, volts in warnings:
+        phase = "powerup" if number < start else "operation"
+        junction = kind == "hv" and limit in ("vdb", "vsb") and volts <= HV_JUNCTION_LIMIT
+        key = (phase, "hv_junction" if junction else "excess", device, limit)
+        worst[key] = max(worst.get(key, 0.0), volts)
+
+    figures = {}
+    for phase in ("powerup", "operation"):
+        figures[f"{phase}_excesses"] = sum(1 for key in worst if key[:2] == (phase, "excess"))
+        figures[f"{phase}_hv_junction"] = sum(1 for key in worst if key[:2] == (phase, "hv_junction"))
+    for (phase, group, device, limit), volts in sorted(worst.items()):
+        name = re.sub(r"[^a-z0-9]+", "_", f"{phase}_{group}_{device}_{limit}")
+        figures[name] = volts
+    return figures
+
+
+def mos_soa(folder):
+    return mos_soa_figures(os.path.join(folder, "run.log"))
+
+
+# ----------------------------------------------------------------------------
+# Gate amplitude loop gain
+# ----------------------------------------------------------------------------
+
+def tone_phasors(time, value, start, length, frequencies, carrier=lomeas.F16, harmonics=8,
+                 drift_order=4, samples=lomeas.SAMPLES):
+    """Phasors P of the tones in value = Re(P exp(j 2 pi f t)), t the run's own time.
+
+    A least-squares fit with a polynomial drift and the carrier's harmonics
+    beside the tones, so that the loop's last settling stays out of them.
+    """
+    grid = start + np.arange(samples) * (length / samples)
+    signal = lomeas.resample(time, value, start, length, samples)
+    drift = 2.0 * (grid - start) / length - 1.0
+    columns = [np.polynomial.legendre.Legendre.basis(order)(drift) for order in range(drift_order + 1)]
+    for frequency in list(frequencies) + [m * carrier for m in range(1, harmonics + 1)]:
+        columns += [np.cos(2 * np.pi * frequency * grid), np.sin(2 * np.pi * frequency * grid)]
+    solution, _, rank, _ = np.linalg.lstsq(np.array(columns).T, signal, rcond=None)
+    if rank < len(columns):
+        raise lomeas.MeasureError("tone fit is singular: a tone falls on a carrier harmonic or on another tone")
+    first = drift_order + 1
+    return [complex(solution[first + 2 * k], -solution[first + 1 + 2 * k]) for k in range(len(frequencies))]
+
+
+def break_loop_gain(voltage_run, current_run):
+    """Loop gain at a resistive break from two injections at one frequency.
+
+    Each run is (v_x, v_y, i): v_x the driving side (ctl), v_y the loaded
+    side (ctlg), and i the injected current, from x to y across the
+    resistor in the voltage run and from ground into y in the current run.
+    The two runs fix the resistor, the load admittance Y at y, and the
+    driving side's Thevenin form v_x = -H v_y - Z_x i_xy, so the loop gain
+    at y is H / (1 + (Z_x + R) Y). Returns (gain, R).
+    """
+    vx1, vy1, iv = voltage_run
+    vx2, vy2, ii = current_run
+    conductance, admittance = np.linalg.solve(np.array([[vx1 - vy1, -vy1], [vx2 - vy2, -vy2]]),
+                                              np.array([-iv, -ii]))
+    forward, source = np.linalg.solve(np.array([[vy1, admittance * vy1], [vy2, conductance * (vx2 - vy2)]]),
+                                      np.array([-vx1, -vx2]))
+    resistance = 1.0 / conductance
+    return complex(forward / (1.0 + (source + resistance) * admittance)), complex(resistance)
+
+
+def phase_margin(frequencies, gains):
+    """Crossover and phase margin, worst over every unity crossing.
+
+    Magnitude and unwrapped phase are interpolated linearly in log frequency
+    between the two tones on either side of a crossing.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0) or np.any(gains == 0):
+        raise lomeas.MeasureError("loop gain needs two or more rising, nonzero tones")
+    level = np.log(np.abs(gains))
+    phase = np.degrees(np.unwrap(np.angle(gains)))
+    crossings = []
+    for k in range(len(frequencies) - 1):
+        if level[k] == 0.0 or level[k] * level[k + 1] < 0.0:
+            share = level[k] / (level[k] - level[k + 1])
+            log_frequency = math.log(frequencies[k]) + share * math.log(frequencies[k + 1] / frequencies[k])
+            at_crossing = phase[k] + share * (phase[k + 1] - phase[k])
+            crossings.append((lomeas.wrap_degrees(180.0 + at_crossing), math.exp(log_frequency)))
+    if level[-1] == 0.0:
+        crossings.append((lomeas.wrap_degrees(180.0 + phase[-1]), frequencies[-1]))
+    if not crossings:
+        raise lomeas.MeasureError("loop gain does not cross unity between the tones")
+    return min(crossings)
+
+
+def gate_loop(folder):
+    marks = lomeas.read_marks(os.path.join(folder, "marks.txt"))
+    found = {kind: value for kind, _, value in marks}
+    if set(found) != {"window", "length", "tones"} or len(marks) != 3:
+        raise lomeas.MeasureError("expected one window, length and tones mark")
+    start, length, count = found["window"], found["length"], int(found["tones"])
+    if count < 2 or count != found["tones"]:
+        raise lomeas.MeasureError("the tones mark must be a whole number of two or more")
+    frequencies = [k / length for k in range(1, count + 1)]
+
+    runs = []
+    for name, injected in (("gate_v.txt", "inj_v"), ("gate_i.txt", "inj_i")):
+        table = lomeas.read_table(os.path.join(folder, name))
+        time = lomeas.column(table, "time")
+        runs.append([tone_phasors(time, lomeas.column(table, column), start, length, frequencies)
+                     for column in ("ctl", "ctlg", injected)])
+    for run, name in zip(runs, ("voltage", "current")):
+        if min(abs(tone) for tone in run[2]) == 0.0:
+            raise lomeas.MeasureError(f"the {name} run injected nothing")
+
+    figures = {}
+    gains = []
+    resistances = []
+    for k, frequency in enumerate(frequencies):
+        gain, resistance = break_loop_gain([column[k] for column in runs[0]], [column[k] for column in runs[1]])
+        gains.append(gain)
+        resistances.append(resistance)
+        megahertz = round(frequency / 1e6)
+        figures[f"gain_db_{megahertz}mhz"] = 20.0 * math.log10(abs(gain))
+        figures[f"phase_deg_{megahertz}mhz"] = math.degrees(cmath.phase(gain))
+    margin, crossover = phase_margin(frequencies, gains)
+    figures["crossover_mhz"] = crossover / 1e6
+    figures["phase_margin_deg"] = margin
+    figures["probe_ohm"] = float(np.median([value.real for value in resistances]))
+    return figures
+
+
 def cpu_seconds(folder):
     """ngspice's analysis time from the run's log, where there is one."""
     try:
@@ -267,7 +449,8 @@ def cpu_seconds(folder):
     return None
 
 
-BENCHES = {"spectrum": spectrum, "hop": hop, "core": core, "ripple": ripple, "trim": trim}
+BENCHES = {"spectrum": spectrum, "hop": hop, "core": core, "ripple": ripple, "trim": trim, "mos_soa": mos_soa,
+           "gate_loop": gate_loop}
 
 
 def main(argv):
