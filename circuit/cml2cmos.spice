@@ -17,15 +17,27 @@ XMmir  d1  d1  vcc  vcc sg13_hv_pmos w=6u l=0.45u ng=2 as=2.04e-12 ad=1.2e-12 ps
 XMout  d2  d1  vcc  vcc sg13_hv_pmos w=6u l=0.45u ng=2 as=2.04e-12 ad=1.2e-12 ps=12.6u pd=6.8u   ; output side, full swing at d2
 XMtail src vbn gnd  gnd sg13_lv_nmos w=48u l=1u ng=12 as=9.6e-12 ad=8.16e-12 ps=64u pd=56u     ; 12 units, 300 uA
 
-* square-up on vcc
-XMp1   sq  d2  vcc  vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u ; drives the thick-gate inverter below
+* square-up on vcc, both phases
+XMp1   sq  d2  vcc  vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u ; drives a thick-gate pull-down and XMp3
 XMn1   sq  d2  gnd  gnd sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+XMp3   sqb sq  vcc  vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u ; as XMp1
+XMn3   sqb sq  gnd  gnd sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
+XMp4   sqd sqb vcc  vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u ; as XMp1
+XMn4   sqd sqb gnd  gnd sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51e-12 ad=0.51e-12 ps=3.68u pd=3.68u
 
-* to the logic supply
-* The thick gates take the 2.5 V swing of sq. Their pmos has only vlogic of
-* gate drive, so this stage drives one kit buffer input and nothing else.
-XMp2   lv  sq  vlogic vlogic sg13_hv_pmos w=16u l=0.45u ng=4 as=4.4e-12 ad=3.2e-12 ps=26u pd=18u    ; only vlogic of gate drive, wide to match the nmos edge
-XMn2   lv  sq  gnd    gnd    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u ; 2.5 V of gate drive, narrow for 50% duty at slow_cold
+* down to vlogic
+* Thick-gate pull-downs under a thin cross-coupled pmos pair on vlogic. An
+* hv pmos pulling up from vlogic has only vlogic of gate drive: with the
+* rated pin load it reached 0.21 V at slow_cold, and on one buffer input its
+* width let the 2.5 V gate edges kick lv 0.5 V past both rails. Here both
+* edges are driven at full gate drive, and the latch holds each node.
+XMda   lv  sqd gnd    gnd    sg13_hv_nmos w=4u l=0.45u ng=2 as=1.02e-12 ad=0.68e-12 ps=7.36u pd=4.68u   ; 2.5 V of gate drive overpowers XMpa
+XMdb   lvb sqb gnd    gnd    sg13_hv_nmos w=4u l=0.45u ng=2 as=1.02e-12 ad=0.68e-12 ps=7.36u pd=4.68u   ; as XMda
+XMpa   lv  lvb vlogic vlogic sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u   ; weak, so the pull-downs win
+XMpb   lvb lv  vlogic vlogic sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u   ; as XMpa
+Xlvb   lvb_nc lvb vlogic gnd sg13g2_buf_2                                                            ; dummy input, loads lvb as lv is loaded
+XClv   lv  gnd cap_cmim w=2.6u l=2.6u                                                               ; 10 fF, holds the gate edges' kick near 0.1 V
+XClvb  lvb gnd cap_cmim w=3.65u l=3.65u                                                             ; 20 fF, lvb is left undriven for an inverter delay
 
 * kit buffers on vlogic
 Xsplit ck    lv vlogic gnd sg13g2_buf_2                                                             ; the one input on lv
