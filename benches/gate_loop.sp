@@ -3,8 +3,8 @@ Gate amplitude loop gain: ssb_core with its drives, injection across XRbrk
 * gate_loop.sp   Loop gain of the gate amplitude loop
 * ----------------------------------------------------------------------------
 * The loop carries its error as the envelope of the 499.2 MHz gate drive, so
-* it is measured in a transient around the running core. Seven tones at
-* 31.2 to 218.4 MHz, each a whole number of cycles in the 32.05 ns window,
+* it is measured in a transient around the running core. Eleven tones at
+* 20.8 to 228.8 MHz, each a whole number of cycles in the 48.08 ns window,
 * are injected across the probe resistor between ctl and ctlg, first as a
 * Norton voltage source and then as a current into ctlg, each from its own
 * power-up. The post script fits both nodes' tones and solves the two runs
@@ -16,9 +16,7 @@ Gate amplitude loop gain: ssb_core with its drives, injection across XRbrk
 .include ../circuit/trim_table.spice
 
 .param per16  = {1/499.2e6}
-.param fbin   = {249.6e6/8}
-.param window = {8/249.6e6}
-.param start  = 26n
+.param fbin   = {249.6e6/12}
 
 * ============================================================================
 * supply, bias
@@ -96,19 +94,22 @@ CEqn   eqn 0 50f
 * ============================================================================
 * injection
 * ============================================================================
-* Schroeder phases keep the seven tones' sum near 2.6 times one tone's peak.
-* 15 uA a tone across the 200 ohm probe is 3 mV, and 2 uA a tone into ctlg
-* moves it by under 10 mV at 31.2 MHz.
-.func tones(t) = sin(2*pi*fbin*t) + sin(4*pi*fbin*t - 0.8976) + sin(6*pi*fbin*t - 2.6928)
-+ + sin(8*pi*fbin*t + 0.8976) + sin(10*pi*fbin*t - 2.6928) + sin(12*pi*fbin*t - 0.8976)
-+ + sin(14*pi*fbin*t)
+* Schroeder phases keep the eleven tones' sum near 3.3 times one tone's
+* peak. 20 uA a tone across the 200 ohm probe is 4 mV, and 3 uA a tone into
+* ctlg moves it by about 3 mV. Every tone lies under 249.6 MHz, so no tone
+* is another's image about 499.2 MHz, and their mixing products stay near
+* 1% of the tones.
+.func tones(t) = sin(2*pi*fbin*t) + sin(4*pi*fbin*t - 0.5712) + sin(6*pi*fbin*t - 1.7136)
++ + sin(8*pi*fbin*t + 2.8560) + sin(10*pi*fbin*t + 0.5712) + sin(12*pi*fbin*t - 2.2848)
++ + sin(14*pi*fbin*t + 0.5712) + sin(16*pi*fbin*t + 2.8560) + sin(18*pi*fbin*t - 1.7136)
++ + sin(20*pi*fbin*t - 0.5712) + sin(22*pi*fbin*t)
 
 Vselv  selv  0     dc 1
 Vseli  seli  0     dc 0
-Binjv  xcore.ctl xcore.ctlg i = 15u*v(selv)*tones(time)
-Binji  0 xcore.ctlg i = 2u*v(seli)*tones(time)
-Bprv   probe_v 0 v = 15u*v(selv)*tones(time)
-Bpri   probe_i 0 v = 2u*v(seli)*tones(time)
+Binjv  xcore.ctl xcore.ctlg i = 20u*v(selv)*tones(time)
+Binji  0 xcore.ctlg i = 3u*v(seli)*tones(time)
+Bprv   probe_v 0 v = 20u*v(selv)*tones(time)
+Bpri   probe_i 0 v = 3u*v(seli)*tones(time)
 
 .option method=gear reltol=1e-4 warn=1 maxwarns=100000
 
@@ -121,7 +122,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-tran 1p 58.1n 0 6p uic
+tran 1p 70.2n 0 6p uic
 let ctl = v(xcore.ctl)
 let ctlg = v(xcore.ctlg)
 let inj_v = v(probe_v)
@@ -130,7 +131,7 @@ wrdata gate_v.txt ctl ctlg inj_v inj_i
 
 alter vselv dc = 0
 alter vseli dc = 1
-tran 1p 58.1n 0 6p uic
+tran 1p 70.2n 0 6p uic
 let ctl = v(xcore.ctl)
 let ctlg = v(xcore.ctlg)
 let inj_v = v(probe_v)
@@ -138,8 +139,8 @@ let inj_i = v(probe_i)
 wrdata gate_i.txt ctl ctlg inj_v inj_i
 rusage time
 
-echo "window loop 26.0e-9" > marks.txt
-echo "length loop 32.0513e-9" >> marks.txt
-echo "tones loop 7" >> marks.txt
+echo "window loop 22.0e-9" > marks.txt
+echo "length loop 48.0769e-9" >> marks.txt
+echo "tones loop 11" >> marks.txt
 .endc
 .end

@@ -335,11 +335,14 @@ def mos_soa(folder):
 # ----------------------------------------------------------------------------
 
 def tone_phasors(time, value, start, length, frequencies, carrier=lomeas.F16, harmonics=8,
-                 drift_order=4, samples=lomeas.SAMPLES):
+                 drift_order=1, samples=lomeas.SAMPLES):
     """Phasors P of the tones in value = Re(P exp(j 2 pi f t)), t the run's own time.
 
-    A least-squares fit with a polynomial drift and the carrier's harmonics
-    beside the tones, so that the loop's last settling stays out of them.
+    A least-squares fit with a straight-line drift and the carrier's
+    harmonics beside the tones, so that the loop's last settling stays out
+    of them. A higher drift order is not used: a cubic over the window
+    follows most of one cycle of the lowest tone, and the fit then splits
+    that tone between the two with large opposite parts.
     """
     grid = start + np.arange(samples) * (length / samples)
     signal = lomeas.resample(time, value, start, length, samples)

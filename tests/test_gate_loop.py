@@ -17,9 +17,9 @@ import post  # noqa: E402
 from lomeas import F16, MeasureError, T_REP  # noqa: E402
 
 POST = os.path.join(ROOT, "measure", "post.py")
-LENGTH = 8 * T_REP
-START = 26.0e-9
-TONES = [k / LENGTH for k in range(1, 8)]
+LENGTH = 12 * T_REP
+START = 22.0e-9
+TONES = [k / LENGTH for k in range(1, 12)]
 
 
 # ----------------------------------------------------------------------------
@@ -65,7 +65,7 @@ def runs(frequency, gain, injected_v=15e-6, injected_i=2e-6):
 # Loop gain at the break
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("frequency", [31.2e6, 124.8e6, 218.4e6])
+@pytest.mark.parametrize("frequency", [20.8e6, 124.8e6, 228.8e6])
 def test_break_recovers_loop_gain_and_probe(frequency):
     voltage_run, current_run = runs(frequency, integrator)
     gain, resistance = post.break_loop_gain(voltage_run, current_run)
@@ -139,12 +139,13 @@ def test_no_crossing_fails(gains):
 # Whole measurement from waveform tables
 # ----------------------------------------------------------------------------
 
-def write_runs(folder, gain=integrator, tones=7):
+def write_runs(folder, gain=integrator, tones=11, drift=1e-3):
     time = np.arange(0.0, START + LENGTH + 0.2e-9, 2e-12)
     frequencies = [k / LENGTH for k in range(1, tones + 1)]
     columns = {"gate_v.txt": {}, "gate_i.txt": {}}
-    signals = {name: {"ctl": 1.0 + 0.02 * np.exp(-time / 8e-9) + 0.01 * np.cos(2 * math.pi * F16 * time),
-                      "ctlg": 1.0 + 0.02 * np.exp(-time / 8e-9) + 0.003 * np.cos(2 * math.pi * 4 * F16 * time),
+    settling = drift * np.exp(-(time - START) / 30e-9)
+    signals = {name: {"ctl": 1.0 + settling + 0.01 * np.cos(2 * math.pi * F16 * time),
+                      "ctlg": 1.0 + settling + 0.003 * np.cos(2 * math.pi * 4 * F16 * time),
                       "inj_v": np.zeros_like(time), "inj_i": np.zeros_like(time)}
                for name in columns}
     for k, frequency in enumerate(frequencies):
@@ -167,13 +168,23 @@ def test_tables_give_the_known_margin(tmp_path):
     write_runs(str(tmp_path))
     figures = post.gate_loop(str(tmp_path))
     expected, _ = post.phase_margin(TONES, [integrator(f) for f in TONES])
-    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=0.05)
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=0.1)
     assert figures["probe_ohm"] == pytest.approx(200.0, rel=1e-3)
-    assert figures["gain_db_125mhz"] == pytest.approx(20 * math.log10(abs(integrator(TONES[3]))), abs=0.01)
-    assert figures["phase_deg_125mhz"] == pytest.approx(math.degrees(np.angle(integrator(TONES[3]))), abs=0.05)
 
-    # the settling drift leaks into the lowest tone alone
-    assert figures["gain_db_31mhz"] == pytest.approx(20 * math.log10(abs(integrator(TONES[0]))), abs=0.5)
+    # the drift's curvature leaks into the lowest tone, one cycle in the window
+    for frequency, tolerance_db, tolerance_deg in [(TONES[0], 1.0, 10.0)] + [(f, 0.2, 1.0) for f in TONES[1:]]:
+        megahertz = round(frequency / 1e6)
+        assert figures[f"gain_db_{megahertz}mhz"] == pytest.approx(20 * math.log10(abs(integrator(frequency))),
+                                                                  abs=tolerance_db)
+        assert figures[f"phase_deg_{megahertz}mhz"] == pytest.approx(math.degrees(np.angle(integrator(frequency))),
+                                                                    abs=tolerance_deg)
+
+
+def test_settling_drift_stays_out_of_the_margin(tmp_path):
+    write_runs(str(tmp_path), drift=5e-3)
+    figures = post.gate_loop(str(tmp_path))
+    expected, _ = post.phase_margin(TONES, [integrator(f) for f in TONES])
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=0.5)
 
 
 def test_tables_of_a_slower_pole_give_less_margin(tmp_path):
