@@ -111,7 +111,7 @@ Binji  0 xcore.ctlg i = 3u*v(seli)*tones(time)
 Bprv   probe_v 0 v = 20u*v(selv)*tones(time)
 Bpri   probe_i 0 v = 3u*v(seli)*tones(time)
 
-.option method=gear reltol=1e-4 warn=1 maxwarns=100000
+.option method=gear reltol=1e-3
 
 * ============================================================================
 * runs

@@ -115,8 +115,19 @@ vlogic.
      - Q output, 90 degrees behind I
    * - clk16
      - output
-     - 499.2 MHz logic clock on vlogic
+     - 499.2 MHz logic clock on vlogic, from a kit buffer (sg13g2_buf_8) of
+       its own; rated load 100 fF and one kit flop clock input
+       (sg13g2_dfrbp_1)
 
+clk16 is the user's launch clock for chan1 and chan0. The retimer inside
+the IP takes the same edge from a second kit buffer, so a load on the pin
+does not slow the retimer's clock. The converter bench drives the converter
+with an f0/16 square wave and puts the rated load on the pin. Its figures
+are given in the table below (``signoff sim signoff/orphase.toml converter
+--corner C``, schematic, commit COMMIT). The delay is taken from the f0/16
+crossing to clk16 at vlogic/2, and the swing halfway between clk16 edges.
+
+CONVTABLE
 3 Electrical characteristics
 ============================
 

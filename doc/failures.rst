@@ -245,6 +245,26 @@ schematic. No figure comes from a model.
      - The frequency is the slope of a least-squares line through every
        rising crossing (0.047 % on the same run), with a test that has the
        same product at the phase where the old estimate gave 0.114 %.
+   * - cml2cmos
+     - With the rated pin load (100 fF and a kit flop) at slow_cold, clk16
+       swung from -0.05 to 0.21 V and never crossed vlogic/2 (converter
+       bench, commit 5b023d4 with the load added).
+     - One sg13_hv_pmos with only vlogic of gate drive pulled up the pin and
+       the retimer's clock together.
+     - The thick-gate stage drives one kit buffer input, and separate kit
+       buffers drive the pin (sg13g2_buf_8) and the retimer (sg13g2_buf_2).
+       Full swing, 49 to 55% duty at every corner (datasheet section 2).
+   * - cml2cmos
+     - With SWSOA set, the kit buffer after the thick-gate inverter reported
+       VGS and VGD up to 1.72 V (mos_soa bench, typical).
+     - The inverter's pmos was 16 um wide to match its nmos edge, and on one
+       buffer input its gate-drain capacitance carried the 2.5 V gate edges
+       onto lv, which reached 1.69 and -0.53 V. A 60 fF capacitor on lv
+       stopped the kick but cut the duty to 19% at slow_cold.
+     - Thick-gate nmos pull-downs under a thin cross-coupled pmos pair on
+       vlogic, each node with 10 or 20 fF. Both edges now have full gate
+       drive, and lv stays within 0.06 V of the rails (converter bench,
+       slow_cold and fast_cold).
 
 2 Measurements and flow
 =======================
@@ -302,6 +322,31 @@ schematic. No figure comes from a model.
      - The 4 ns filter left the limiter current rising through the window
        at 20 ns, so the window held a ramp, not ripple.
      - Not used in that form (section 3 of doc/design_review.rst).
+   * - hop bench
+     - Every hop run stopped with 'timestep too small' at 30 to 40 fs, at
+       typical, slow_cold and slow_hot, on commit 5b023d4 as well as after
+       the clk16 change, in an HBT of the receive quad or of the outbuf
+       cascode bias.
+     - The KLU solver at the first steps from the supply ramp. gmin,
+       rshunt, cshunt and gear integration did not help.
+     - The hop and trim benches use the sparse solver. The hop run at
+       slow_hot took 546 CPU s.
+   * - mos_soa bench
+     - With an 8 ps maximum step the run stopped with 'timestep too small'
+       in the outbuf cascode diode XQcb2 at 7.4 ns (trapezoidal) and 5.8 ns
+       (gear), also with SWSOA unset.
+     - The same diode stack as in the hop bench failures above.
+     - A 4 ps maximum step, as in the spectrum bench.
+   * - gate_loop bench
+     - The first run gave 20.4 degrees of phase margin at typical, from a
+       loop gain at its lowest tone whose probe resistance came out as
+       -307+397j ohm instead of 206 ohm.
+     - The tone fit carried a quartic drift, which over the window follows
+       most of one cycle of the lowest tone, so the fit split that tone
+       between the two.
+     - A straight-line drift, eleven tones in a 48 ns window so that the
+       crossover lies clear of the lowest tone, and a test with a settling
+       drift. The probe resistance now comes out at 206 ohm at every tone.
 
 3 Real-number model
 ===================
