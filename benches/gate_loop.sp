@@ -95,10 +95,10 @@ CEqn   eqn 0 50f
 * injection
 * ============================================================================
 * Schroeder phases keep the eleven tones' sum near 3.3 times one tone's
-* peak. 20 uA a tone across the 200 ohm probe is 4 mV, and 3 uA a tone into
-* ctlg moves it by about 3 mV. Every tone lies under 249.6 MHz, so no tone
-* is another's image about 499.2 MHz, and their mixing products stay near
-* 1% of the tones.
+* peak. 30 uA a tone across the 200 ohm probe is 6 mV, and 4 uA a tone into
+* ctlg moves it by about 4 mV. Their mixing products stay near 0.3% of the
+* tones even at slow_hot. Every tone lies under 249.6 MHz, so no tone
+* is another's image about 499.2 MHz.
 .func tones(t) = sin(2*pi*fbin*t) + sin(4*pi*fbin*t - 0.5712) + sin(6*pi*fbin*t - 1.7136)
 + + sin(8*pi*fbin*t + 2.8560) + sin(10*pi*fbin*t + 0.5712) + sin(12*pi*fbin*t - 2.2848)
 + + sin(14*pi*fbin*t + 0.5712) + sin(16*pi*fbin*t + 2.8560) + sin(18*pi*fbin*t - 1.7136)
@@ -106,10 +106,10 @@ CEqn   eqn 0 50f
 
 Vselv  selv  0     dc 1
 Vseli  seli  0     dc 0
-Binjv  xcore.ctl xcore.ctlg i = 20u*v(selv)*tones(time)
-Binji  0 xcore.ctlg i = 3u*v(seli)*tones(time)
-Bprv   probe_v 0 v = 20u*v(selv)*tones(time)
-Bpri   probe_i 0 v = 3u*v(seli)*tones(time)
+Binjv  xcore.ctl xcore.ctlg i = 30u*v(selv)*tones(time)
+Binji  0 xcore.ctlg i = 4u*v(seli)*tones(time)
+Bprv   probe_v 0 v = 30u*v(selv)*tones(time)
+Bpri   probe_i 0 v = 4u*v(seli)*tones(time)
 
 .option method=gear reltol=1e-3
 
@@ -122,7 +122,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-tran 1p 70.2n 0 6p uic
+tran 1p 74.2n 0 6p uic
 let ctl = v(xcore.ctl)
 let ctlg = v(xcore.ctlg)
 let inj_v = v(probe_v)
@@ -131,7 +131,7 @@ wrdata gate_v.txt ctl ctlg inj_v inj_i
 
 alter vselv dc = 0
 alter vseli dc = 1
-tran 1p 70.2n 0 6p uic
+tran 1p 74.2n 0 6p uic
 let ctl = v(xcore.ctl)
 let ctlg = v(xcore.ctlg)
 let inj_v = v(probe_v)
@@ -139,7 +139,7 @@ let inj_i = v(probe_i)
 wrdata gate_i.txt ctl ctlg inj_v inj_i
 rusage time
 
-echo "window loop 22.0e-9" > marks.txt
+echo "window loop 26.0e-9" > marks.txt
 echo "length loop 48.0769e-9" >> marks.txt
 echo "tones loop 11" >> marks.txt
 .endc
