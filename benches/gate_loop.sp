@@ -95,8 +95,8 @@ CEqn   eqn 0 50f
 * injection
 * ============================================================================
 * Schroeder phases keep the eleven tones' sum near 3.3 times one tone's
-* peak. 30 uA a tone across the 200 ohm probe is 6 mV, and 4 uA a tone into
-* ctlg moves it by about 4 mV. Their mixing products stay near 0.3% of the
+* peak. 20 uA a tone across the 200 ohm probe is 4 mV, and 3 uA a tone into
+* ctlg moves it by about 3 mV. Their mixing products stay near 0.3% of the
 * tones even at slow_hot. Every tone lies under 249.6 MHz, so no tone
 * is another's image about 499.2 MHz.
 .func tones(t) = sin(2*pi*fbin*t) + sin(4*pi*fbin*t - 0.5712) + sin(6*pi*fbin*t - 1.7136)
@@ -106,10 +106,10 @@ CEqn   eqn 0 50f
 
 Vselv  selv  0     dc 1
 Vseli  seli  0     dc 0
-Binjv  xcore.ctl xcore.ctlg i = 30u*v(selv)*tones(time)
-Binji  0 xcore.ctlg i = 4u*v(seli)*tones(time)
-Bprv   probe_v 0 v = 30u*v(selv)*tones(time)
-Bpri   probe_i 0 v = 4u*v(seli)*tones(time)
+Binjv  xcore.ctl xcore.ctlg i = 20u*v(selv)*tones(time)
+Binji  0 xcore.ctlg i = 3u*v(seli)*tones(time)
+Bprv   probe_v 0 v = 20u*v(selv)*tones(time)
+Bpri   probe_i 0 v = 3u*v(seli)*tones(time)
 
 .option method=gear reltol=1e-3
 
