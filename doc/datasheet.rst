@@ -124,10 +124,38 @@ the IP takes the same edge from a second kit buffer, so a load on the pin
 does not slow the retimer's clock. The converter bench drives the converter
 with an f0/16 square wave and puts the rated load on the pin. Its figures
 are given in the table below (``signoff sim signoff/orphase.toml converter
---corner C``, schematic, commit COMMIT). The delay is taken from the f0/16
+--corner C``, schematic, commit d6c2fa6). The delay is taken from the f0/16
 crossing to clk16 at vlogic/2, and the swing halfway between clk16 edges.
 
-CONVTABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - clk16 at the rated load
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - swing, % of vlogic
+     - 100
+     - 100
+     - 100
+     - 100
+   * - duty at vlogic/2, %
+     - 51.6
+     - 49.5
+     - 47.5
+     - 53.3
+   * - delay from the f0/16 crossing, ps
+     - 683
+     - 802
+     - 1044
+     - 491
+   * - retimer clock ahead of clk16, ps
+     - 21
+     - 29
+     - 31
+     - 14
 3 Electrical characteristics
 ============================
 

@@ -337,6 +337,173 @@ per-process trim codes, so the ripple row stays pending with these attempts.
 The attribution bench needs a later window before it can rank the smaller
 shares of the present core.
 
+3.2 MOS limits
+--------------
+
+The kit's PSP cards check VGS, VGD, VGB, VDS, VDB and VSB against their own
+limits only when SWSOA is set after the kit's library, which leaves it at 0.
+The mos_soa bench (benches/mos_soa.sp) sets it for the whole circuit with the
+extracted core. Power-up runs from the supply ramp to 14 ns, and operation
+from 14 to 26 ns with hops from channel 2 to 3, 3 to 1 and 1 to 2. The
+warnings carry no time, so two bench devices are driven past their limit
+for 20 ps at 14 ns and at 25.8 ns, and their lines split the log. A log
+that lacks either mark fails. measure/post.py counts each device and limit
+once in each phase and prints its worst voltage.
+
+The hv cards give VDB and VSB a limit of 1.6 V, the value of the lv cards,
+against 3.0 V for VGS, VGD, VGB and VDS. With its source on the bulk, an hv
+device at its VDS limit has its drain junction at 3.0 V, so the two limits
+of the card disagree in the device's ordinary connection, and the junction
+parameters of both cards are the same (vbrbot and vbrsti of 10 V). Every
+hv drain that swings to vcc therefore trips the 1.6 V check: the
+converter's square-up and latch pull-downs, the level shifters, and the
+output multiplexer's tail switches (about 1.8 V). The project judges hv
+VDB and VSB at 3.0 V, the card's VDS limit. An hv junction between 1.6 and
+3.0 V is not counted in the mos_soa rows. The bench prints it apart
+(powerup_hv_junction and operation_hv_junction, and each device's worst
+voltage), and signoff/pending carries the interpretation until the kit's
+rating of the hv junctions confirms it. Every other excess is counted: any
+hv VGS, VGD, VGB, VDS, VDB or VSB over 3.0 V, and any lv excess over 1.6 V.
+
+The table below gives the counts of the mos_soa runs (``signoff sim
+signoff/orphase.toml mos_soa --corner C``, extracted core, commit d6c2fa6;
+195 to 278 CPU s, with logs of 120 to 160 MB from the core's warnings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Device and limit pairs
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - counted, power-up
+     - 72
+     - 38
+     - 65
+     - 56
+   * - counted, operation
+     - 72
+     - 36
+     - 54
+     - 48
+   * - counted outside ssb_core
+     - 0
+     - 0
+     - 0
+     - 0
+   * - hv junctions of 1.6 to 3.0 V, operation
+     - 40
+     - 32
+     - 42
+     - 40
+   * - worst hv junction
+     - 2.75 V
+     - 2.63 V
+     - 2.62 V
+     - 2.88 V
+
+Every counted excess lies in ssb_core, whose devices are being restacked
+with the limiter cascodes. The table below names them by the schematic
+device that each extracted instance stands for, with the worst voltage
+over both phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - ssb_core device
+     - Limits
+     - Worst, corners
+   * - XMcasn, XMcasp (limiter cascodes)
+     - VGB, VDB, VSB
+     - 2.64 V at fast_cold, 2.39 V or more at every corner
+   * - XM0, XM1, XM2 of the trim banks, when off
+     - VDS, VGS, VGD, VDB, VSB
+     - 2.15 to 2.28 V, every corner whose code leaves the bit off
+   * - XMa, XMb (lower pairs)
+     - VGB, VDB, VSB
+     - 1.82 V at fast_cold, 1.76 V at typical, 1.76 V at slow_hot
+   * - XMr (gate bias diode sink)
+     - VDS, VSB
+     - 1.84 V at fast_cold, every corner
+   * - XMg (gate bias follower sink)
+     - VDS, VSB
+     - 1.74 V at fast_cold, typical and slow_hot
+   * - XMfp, XMfn (gate follower sinks)
+     - VDS, VSB or VDB
+     - 1.73 V at fast_cold, in power-up at fast_cold, typical and slow_hot
+
+The off trim switches sit under a floating node that the tank capacitor
+lifts to about 2.2 V. divchain, bias, lomux, outbuf, the converters, the
+level shifters and the retimer count no excess at any corner. Before the
+converter change of commit 11ccdf5 the kit buffer after the converter's
+thick-gate stage reported VGS and VGD up to 1.72 V at typical (doc/failures.rst).
+
+3.3 Gate amplitude loop gain
+----------------------------
+
+The gate amplitude loop carries its error as the envelope of the 499.2 MHz
+gate drive, so an AC analysis at a DC point does not contain it. The
+gate_loop bench (benches/gate_loop.sp) runs the extracted core with the
+core bench's drives on a clean supply and injects eleven tones, 20.8 to
+228.8 MHz, across the probe resistor XRbrk between ctl and ctlg: first as
+a Norton voltage source across it, then as a current into ctlg, each run
+from its own power-up. Each tone is a whole number of cycles in the
+48.08 ns window from 26 ns. measure/post.py fits the tones at ctl and ctlg
+in both runs, solves them for the probe resistance, the load at ctlg and
+the driving side at ctl (Tian's two injections), and interpolates the
+crossover and its phase in log frequency between the tones on either side.
+The probe resistance comes out within 1% of one value at every tone, which
+checks the two runs against each other.
+
+The table below gives the margin at each corner (``signoff sim
+signoff/orphase.toml gate_loop --corner C``, extracted core, commit
+d6c2fa6). A run takes 200 to 300 CPU s, two transients of 74.2 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Phase margin
+     - 61.2 deg
+     - 55.7 deg
+     - none
+     - 62.0 deg
+   * - Crossover
+     - 44.0 MHz
+     - 55.6 MHz
+     - under 20.8 MHz
+     - 61.2 MHz
+   * - Loop gain at 20.8 and 41.6 MHz
+     - 8.6 and 0.6 dB
+     - 8.6 and 3.5 dB
+     - -1.2 and -17.1 dB
+     - 7.9 and 4.2 dB
+   * - Probe resistance
+     - 206.5 ohm
+     - 185.0 ohm
+     - 303 ohm
+     - 143.0 ohm
+
+At slow_hot the bench gives no margin, because the loop gain is under unity
+at every tone, and the figure there depends on the injection. With 3 and
+6 mV across the probe and the window from 22 ns the gain at 20.8 MHz read
+2.5 and 5.7, with 9 mV from 26 ns 0.60, while the tones from 41.6 MHz stayed
+between 0.05 and 0.3. ctl sits at 0.80 V there, against 0.48 V at typical,
+at the knee where XMk caps the limiters' loop share, so the loop is not
+linear over a few millivolts. The row stays in signoff/pending until the
+limiter saturation is fixed. At typical, with the window from 22 ns, the
+margin moved by 1.9 degrees between 2 and 4 mV of injection, by 0.01 degree
+between reltol 1e-4 and 1e-3, and by 0.03 degree between 6 and 10 ps of
+maximum step.
+
 4 Crossed corners
 =================
 
