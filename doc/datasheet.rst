@@ -156,6 +156,7 @@ crossing to clk16 at vlogic/2, and the swing halfway between clk16 edges.
      - 29
      - 31
      - 14
+
 3 Electrical characteristics
 ============================
 

@@ -253,7 +253,8 @@ schematic. No figure comes from a model.
        the retimer's clock together.
      - The thick-gate stage drives one kit buffer input, and separate kit
        buffers drive the pin (sg13g2_buf_8) and the retimer (sg13g2_buf_2).
-       Full swing, 49 to 55% duty at every corner (datasheet section 2).
+       Full swing and 47.5 to 53.3% duty at every corner (datasheet
+       section 2). The hop run at slow_hot settles in 4.69 ns.
    * - cml2cmos
      - With SWSOA set, the kit buffer after the thick-gate inverter reported
        VGS and VGD up to 1.72 V (mos_soa bench, typical).
@@ -263,8 +264,9 @@ schematic. No figure comes from a model.
        stopped the kick but cut the duty to 19% at slow_cold.
      - Thick-gate nmos pull-downs under a thin cross-coupled pmos pair on
        vlogic, each node with 10 or 20 fF. Both edges now have full gate
-       drive, and lv stays within 0.06 V of the rails (converter bench,
-       slow_cold and fast_cold).
+       drive, and lv stays within 0.06 V of the rails and lvb within 0.18 V
+       (converter bench, slow_cold and fast_cold), with no MOS excess in the
+       mos_soa bench at any corner.
 
 2 Measurements and flow
 =======================
