@@ -25,8 +25,9 @@ Adrive   [chan1_d chan0_d] [chan1 chan0] drive_out
 .model launch    d_dff(clk_delay=100p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
 .model drive_out dac_bridge(out_low=0 out_high={vlogic} t_rise=50p t_fall=50p)
 
-* KLU stopped every corner with 'timestep too small' at 30 to 40 fs into
-* the supply ramp, so the sparse solver is used.
+* KLU stopped this run with 'timestep too small' 30 to 40 fs into the
+* supply ramp at typical, slow_cold and slow_hot, so the sparse solver is
+* used.
 .option method=trap reltol=1e-3
 .control
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(chan1) v(chan0)

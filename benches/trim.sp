@@ -13,8 +13,8 @@ Vrst     rst_n 0 pwl(0 0 12n 0 12.1n {vlogic})
 Vchan1   chan1 0 pwl(0 0 24.5n 0 24.6n {vlogic})
 Vchan0   chan0 0 pwl(0 0 2n {vlogic})
 
-* KLU stopped every corner with 'timestep too small' at 30 to 40 fs into
-* the supply ramp, so the sparse solver is used.
+* The sparse solver, as in the hop bench, whose runs KLU stopped 30 to
+* 40 fs into the supply ramp of the same harness.
 .option method=trap reltol=1e-3
 .control
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
