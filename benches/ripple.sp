@@ -1,4 +1,4 @@
-Orphase ripple attribution bench: ripple on one block's supply, channel 1
+Orphase ripple attribution bench: ripple on one block's supply, channel 1 after a hop
 * ----------------------------------------------------------------------------
 * ripple.sp   Supply ripple on one block at a time
 * ----------------------------------------------------------------------------
@@ -7,7 +7,12 @@ Orphase ripple attribution bench: ripple on one block's supply, channel 1
 * 6 cml2cmos and level_up, 7 every block, 0 none) takes the 20 mVpp square ripple,
 * and every other block runs from the clean ramp. The deck has no default,
 * so that the sweep sets it:
-* signoff sim ... --at ripple_block=1,2,3,4,5,6,7.
+* signoff sim ... --at ripple_block=0,1,2,3,4,5,6,7.
+*
+* The select schedule, time step and tolerance are the spectrum bench's, and
+* the run stops after its channel 1 window, so ripple_block=7 gives the
+* spectrum bench's channel 1 figure. An earlier window or a tighter step
+* moved the every-block figure by several dB (doc/design_review.rst).
 
 .include ../circuit/bias.spice
 .include ../circuit/divchain.spice
@@ -19,6 +24,7 @@ Orphase ripple attribution bench: ripple on one block's supply, channel 1
 .include ../build/rtl/chan_retimer.spice
 .include ../circuit/trim_table.spice
 .include rx_quad.spice
+.include schedule.spice
 
 .param t_ripple = {1/249.6e6}
 
@@ -49,11 +55,6 @@ Vtrim0   trim0 0 pwl(0 0 2n {vlogic*trim_bit0})
 Vtrim1   trim1 0 pwl(0 0 2n {vlogic*trim_bit1})
 Vtrim2   trim2 0 pwl(0 0 2n {vlogic*trim_bit2})
 
-* channel 1 from reset
-Vrst     rst_n 0 pwl(0 0 12n 0 12.1n {vlogic})
-Vchan1   chan1 0 0
-Vchan0   chan0 0 pwl(0 0 2n {vlogic})
-
 Vrx      vrx 0 pwl(0 0 2n 2.5)
 Xrx_i    vrx 0 lo_i_p lo_i_n rx_quad
 Xrx_q    vrx 0 lo_q_p lo_q_n rx_quad
@@ -81,22 +82,36 @@ Xretime  clk16 rst_n chan1 chan0 sideband direct vlogic 0 chan_retimer
 Xshift_s vcc_conv 0 vlogic sideband sb sbb level_up
 Xshift_d vcc_conv 0 vlogic direct dir dirb level_up
 
-.option method=trap reltol=1e-4 klu
+.option method=trap reltol=1e-3 klu
 .control
-save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(i16p) v(i16n) v(xcore.xfi.xp) v(xcore.xfi.xn) v(xcore.i16fp) v(xcore.i16fn)
-tran 2.5p 24.2n 0 2.5p uic
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(i16p) v(i16n) v(q16p) v(q16n)
+save v(xcore.xfi_lim) v(xcore.xfi_xp) v(xcore.xfi_xn) v(xcore.i16fp) v(xcore.i16fn)
+save v(xcore.ctl) v(xcore.xcii_tail)
+tran 4p 35.2n 0 4p uic
 rusage time
 
+* stages of the I16 path
+* The core is simulated as extracted, whose inner nets are flat names
+* (xfi_lim for xfi.lim).
 let lo_i = v(lo_i_p) - v(lo_i_n)
 let lo_q = v(lo_q_p) - v(lo_q_n)
+let divider_i_dm = v(i16p) - v(i16n)
+let divider_i_cm = (v(i16p) + v(i16n))/2
+let divider_q_dm = v(q16p) - v(q16n)
+let divider_q_cm = (v(q16p) + v(q16n))/2
+let limiter_emitter = v(xcore.xfi_lim)
+let limiter_dm = v(xcore.xfi_xp) - v(xcore.xfi_xn)
+let limiter_cm = (v(xcore.xfi_xp) + v(xcore.xfi_xn))/2
+let gate_dm = v(xcore.i16fp) - v(xcore.i16fn)
+let gate_cm = (v(xcore.i16fp) + v(xcore.i16fn))/2
+let ctl = v(xcore.ctl)
+let tail = v(xcore.xcii_tail)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-let divider_i16 = v(i16p) - v(i16n)
-let limiter_i16 = v(xcore.xfi.xp) - v(xcore.xfi.xn)
-let gate_i16 = v(xcore.i16fp) - v(xcore.i16fn)
-wrdata ripple.txt lo_i lo_q divider_i16 limiter_i16 gate_i16
+wrdata ripple.txt lo_i lo_q divider_i_dm divider_i_cm divider_q_dm divider_q_cm limiter_emitter
++ limiter_dm limiter_cm gate_dm gate_cm ctl tail
 
-echo "window ch1 20.0e-9" > marks.txt
+echo "window ch1 31.0e-9" > marks.txt
 .endc
 .end

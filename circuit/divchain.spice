@@ -53,8 +53,8 @@ XRpd out gnd gnd rsil w=0.5u l={rlen} b=0                      ; rsil pull-down,
 * side takes all of it as VCE (1.86 V at slow_cold, over the kit's 1.6 V),
 * so the cascode is added and each device takes about one VBE.
 .subckt lobuf vcc gnd vbn vcb inp inn outp outn
-XRp    vcc outp gnd rsil w=1u l=21.2u b=0                      ; 156 ohm, low bandwidth loss into five bases
-XRn    vcc outn gnd rsil w=1u l=21.2u b=0                      ; 156 ohm, low bandwidth loss into five bases
+XRp    vcc outp gnd rsil w=1u l=21.2u b=0                      ; 156 ohm, low bandwidth loss into seventeen bases
+XRn    vcc outn gnd rsil w=1u l=21.2u b=0                      ; 156 ohm, low bandwidth loss into seventeen bases
 XQcp1  outn vcb cn gnd npn13G2 Nx=1                            ; cascode, 0.6 mA each at full switching
 XQcp2  outn vcb cn gnd npn13G2 Nx=1                            ; cascode, 0.6 mA each at full switching
 XQcn1  outp vcb cp gnd npn13G2 Nx=1                            ; cascode, 0.6 mA each at full switching
@@ -124,8 +124,8 @@ XCcb   vcb vcc cap_cmim w=18u l=18u                            ; 0.5 pF, vcb fol
 Cwvcb  vcb gnd 10f                                             ; estimated wire load, route to both buffers
 
 * LO buffers
-XloI   vcc gnd vbn vcb em1p em1n i2p i2n lobuf                   ; drives four quad bases and a mux follower
-XloQ   vcc gnd vbn vcb es1p es1n q2p q2n lobuf                   ; drives four quad bases and a mux follower
+XloI   vcc gnd vbn vcb em1p em1n i2p i2n lobuf                   ; each net drives sixteen quad bases and a mux follower
+XloQ   vcc gnd vbn vcb es1p es1n q2p q2n lobuf                   ; each net drives sixteen quad bases and a mux follower
 Cwi2p  i2p gnd 20f                                             ; estimated wire load, route to mixers
 Cwi2n  i2n gnd 20f                                             ; estimated wire load, route to mixers
 Cwq2p  q2p gnd 20f                                             ; estimated wire load, route to mixers

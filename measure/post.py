@@ -15,6 +15,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import lomeas  # noqa: E402
@@ -71,8 +73,19 @@ def trim(folder):
                                              "balance_db", "image_dbc")}
 
 
+RIPPLE_DIFFERENTIAL = ("divider_i", "divider_q", "limiter", "gate")
+RIPPLE_NODES = ("limiter_emitter", "ctl", "tail")
+
+
 def ripple(folder):
-    """Ripple sidebands on each side of the carrier, worst over outputs."""
+    """Ripple sidebands at the pins and the 249.6 MHz tone along the I16 path.
+
+    The pins give each sideband in dBc, worst over the two outputs. Each
+    differential stage gives its 249.6 MHz tone in peak mV and in dB under
+    its own f0/16 fundamental, and the common mode of the stage and the
+    single nodes give the tone in peak mV. The divider's I16 output also
+    gives the difference between alternate f0/16 periods.
+    """
     table = lomeas.read_table(os.path.join(folder, "ripple.txt"))
     marks = lomeas.read_marks(os.path.join(folder, "marks.txt"))
     time = lomeas.column(table, "time")
@@ -81,6 +94,8 @@ def ripple(folder):
         if channel not in lomeas.CARRIER:
             raise lomeas.MeasureError(f"unknown channel '{channel}'")
         carrier_frequency = lomeas.CARRIER[channel]
+
+        # pins
         sides = {"upper": [], "lower": [], "worst": []}
         for output in ("lo_i", "lo_q"):
             spectrum = lomeas.Spectrum(time, lomeas.column(table, output), start)
@@ -90,8 +105,48 @@ def ripple(folder):
             sides["worst"].append(lomeas.output_figures(spectrum, channel)["ripple_dbc"])
         for side, values in sides.items():
             figures[f"{channel}_ripple_{side}_dbc"] = max(values)
+
+        # f0/16 path
+        for stage in RIPPLE_DIFFERENTIAL:
+            spectrum = lomeas.Spectrum(time, lomeas.column(table, f"{stage}_dm"), start)
+            tone = spectrum.magnitude(lomeas.F_REP)
+            figures[f"{channel}_{stage}_dm_ripple_mv"] = 1000.0 * tone
+            figures[f"{channel}_{stage}_dm_ripple_db"] = lomeas.dbc(tone, spectrum.magnitude(lomeas.F16))
+            common = lomeas.Spectrum(time, lomeas.column(table, f"{stage}_cm"), start)
+            figures[f"{channel}_{stage}_cm_ripple_mv"] = 1000.0 * common.magnitude(lomeas.F_REP)
+        for node in RIPPLE_NODES:
+            spectrum = lomeas.Spectrum(time, lomeas.column(table, node), start)
+            figures[f"{channel}_{node}_ripple_mv"] = 1000.0 * spectrum.magnitude(lomeas.F_REP)
+        figures[f"{channel}_divider_i_alternate_ps"] = 1e12 * alternate_period(
+            time, lomeas.column(table, "divider_i_dm"), start, time[-1])
     figures["ripple_dbc"] = max(value for name, value in figures.items() if name.endswith("_worst_dbc"))
     return figures
+
+
+def alternate_period(time, value, start, stop):
+    """Seconds by which alternate rising-edge periods differ, from a ripple period before start.
+
+    Positive when the periods that begin in the first half of each ripple
+    period, counted from start, are the longer. Each crossing is refined on
+    the four-point interpolation, because the figures of interest are a
+    fraction of a picosecond against a 4 ps step.
+    """
+    inside = (time >= start - lomeas.T_REP) & (time <= stop)
+    span, wave = time[inside], value[inside]
+    index = np.nonzero((wave[:-1] < 0.0) & (wave[1:] >= 0.0))[0]
+    crossings = []
+    for i in index:
+        grid = np.linspace(span[i], span[i + 1], 65)
+        fine = lomeas.cubic(time, value, grid)
+        crossings.append(lomeas.rising_crossings(grid, fine)[0])
+    periods = np.diff(crossings)
+    pairs = len(periods) // 2
+    if pairs < 1:
+        raise lomeas.MeasureError("fewer than two whole periods for the alternate period")
+    first = periods[0:2 * pairs:2]
+    second = periods[1:2 * pairs:2]
+    sign = 1.0 if (crossings[0] - start) % lomeas.T_REP < lomeas.T_REP / 2 else -1.0
+    return sign * float(np.mean(first) - np.mean(second))
 
 
 def hop(folder):

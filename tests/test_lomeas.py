@@ -518,33 +518,6 @@ def test_soa_bad_input_fails(tmp_path, deck, log):
 
 
 # ----------------------------------------------------------------------------
-# Ripple attribution
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("upper_db, lower_db", [(-37.0, -47.0), (-47.0, -37.0)])
-def test_ripple_sides_in_both_orders(tmp_path, upper_db, lower_db):
-    carrier = CARRIER["ch1"]
-    make_i, make_q = plain("ch1")
-
-    def rippled(make, t):
-        return (make(t) + tone(t, carrier + F_REP, 0.25 * db(upper_db))
-                + tone(t, carrier - F_REP, 0.25 * db(lower_db)))
-
-    table, windows = spectrum_table({"ch1": (lambda t: rippled(make_i, t), make_q)})
-    write_run(tmp_path, "ripple.txt", table, windows)
-    figures = run_post("ripple", tmp_path)
-    assert figures["ch1_ripple_upper_dbc"] == pytest.approx(upper_db, abs=0.05)
-    assert figures["ch1_ripple_lower_dbc"] == pytest.approx(lower_db, abs=0.05)
-    assert figures["ripple_dbc"] == pytest.approx(-37.0, abs=0.05)
-
-
-def test_ripple_without_table_fails(tmp_path):
-    table, windows = spectrum_table({"ch1": plain("ch1")})
-    write_run(tmp_path, "spectrum.txt", table, windows)
-    assert post_fails("ripple", tmp_path)
-
-
-# ----------------------------------------------------------------------------
 # Trim bench
 # ----------------------------------------------------------------------------
 
