@@ -88,11 +88,14 @@ sim: all
 trim-sweep: all
 	bash scripts/trim_sweep.sh
 
-# Ripple on one block's supply at a time, channel 1 at slow_cold; a pipe
+# Ripple on one block's supply at a time, channel 1 at slow_cold and
+# slow_hot, with the divider started in the spectrum bench's state; a pipe
 # into tee would hide a failed run, so the log is printed after it
+DIVIDER_STATE ?= 1
 ripple-attribution: all
-	signoff sim signoff/orphase.toml ripple_attr --corner slow_cold \
-	    --at ripple_block=0,1,2,3,4,5,6,7 -j 4 --out build/ripple_attr > build/ripple_attr.txt; \
+	signoff sim signoff/orphase.toml ripple_attr --corner slow_cold,slow_hot \
+	    --at ripple_block=0,1,2,3,4,5,6,7 --at divider_state=$(DIVIDER_STATE) -j 4 \
+	    --out build/ripple_attr > build/ripple_attr.txt; \
 	    status=$$?; cat build/ripple_attr.txt; exit $$status
 
 # Block benches at the crossed corners

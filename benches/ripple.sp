@@ -7,7 +7,7 @@ Orphase ripple attribution bench: ripple on one block's supply, channel 1 after 
 * 6 cml2cmos and level_up, 7 every block, 0 none) takes the 20 mVpp square ripple,
 * and every other block runs from the clean ramp. The deck has no default,
 * so that the sweep sets it:
-* signoff sim ... --at ripple_block=0,1,2,3,4,5,6,7.
+* signoff sim ... --at ripple_block=0,1,2,3,4,5,6,7 --at divider_state=N.
 *
 * The select schedule, time step and tolerance are the spectrum bench's, and
 * the run stops after its channel 1 window, so ripple_block=7 gives the
@@ -60,6 +60,29 @@ Xrx_i    vrx 0 lo_i_p lo_i_n rx_quad
 Xrx_q    vrx 0 lo_q_p lo_q_n rx_quad
 
 * ============================================================================
+* divider start state
+* ============================================================================
+* Each divide-by-2 stage can start in either phase, and numerical noise in
+* the supply ramp picks one, so runs differ in the phase of f0/16 against
+* f0/2 and the ripple. That moved the every-block figure by 1.0 dB and gave
+* ripple_block=0 another state than ripple_block=7. Sinks on one master
+* output of each stage hold the chain until 6 ns, after which it runs from
+* the state that divider_state names (bit 0 stage 1 to bit 3 stage 4).
+* divider_state has no default either, so that --at must set it.
+.param kick_bit1 = {divider_state - 2*floor(divider_state/2)}
+.param kick_bit2 = {floor(divider_state/2) - 2*floor(divider_state/4)}
+.param kick_bit3 = {floor(divider_state/4) - 2*floor(divider_state/8)}
+.param kick_bit4 = {floor(divider_state/8) - 2*floor(divider_state/16)}
+Ikick1p  xdiv.m1p 0 pwl(0 {1.5m*kick_bit1}     6n {1.5m*kick_bit1}     6.1n 0)
+Ikick1n  xdiv.m1n 0 pwl(0 {1.5m*(1-kick_bit1)} 6n {1.5m*(1-kick_bit1)} 6.1n 0)
+Ikick2p  xdiv.m2p 0 pwl(0 {0.6m*kick_bit2}     6n {0.6m*kick_bit2}     6.1n 0)
+Ikick2n  xdiv.m2n 0 pwl(0 {0.6m*(1-kick_bit2)} 6n {0.6m*(1-kick_bit2)} 6.1n 0)
+Ikick3p  xdiv.m3p 0 pwl(0 {0.4m*kick_bit3}     6n {0.4m*kick_bit3}     6.1n 0)
+Ikick3n  xdiv.m3n 0 pwl(0 {0.4m*(1-kick_bit3)} 6n {0.4m*(1-kick_bit3)} 6.1n 0)
+Ikick4p  xdiv.m4p 0 pwl(0 {0.3m*kick_bit4}     6n {0.3m*kick_bit4}     6.1n 0)
+Ikick4n  xdiv.m4n 0 pwl(0 {0.3m*(1-kick_bit4)} 6n {0.3m*(1-kick_bit4)} 6.1n 0)
+
+* ============================================================================
 * top level, one supply a block
 * ============================================================================
 Xbias    vcc_bias 0 ibias vbn bias
@@ -86,7 +109,7 @@ Xshift_d vcc_conv 0 vlogic direct dir dirb level_up
 .control
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(i16p) v(i16n) v(q16p) v(q16n)
 save v(xcore.xfi_lim) v(xcore.xfi_xp) v(xcore.xfi_xn) v(xcore.i16fp) v(xcore.i16fn)
-save v(xcore.ctl) v(xcore.xcii_tail)
+save v(xcore.ctl) v(xcore.xcii_tail) v(vbn)
 tran 4p 35.2n 0 4p uic
 rusage time
 
@@ -106,11 +129,12 @@ let gate_dm = v(xcore.i16fp) - v(xcore.i16fn)
 let gate_cm = (v(xcore.i16fp) + v(xcore.i16fn))/2
 let ctl = v(xcore.ctl)
 let tail = v(xcore.xcii_tail)
+let bias_line = v(vbn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata ripple.txt lo_i lo_q divider_i_dm divider_i_cm divider_q_dm divider_q_cm limiter_emitter
-+ limiter_dm limiter_cm gate_dm gate_cm ctl tail
++ limiter_dm limiter_cm gate_dm gate_cm ctl tail bias_line
 
 echo "window ch1 31.0e-9" > marks.txt
 .endc

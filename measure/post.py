@@ -74,7 +74,7 @@ def trim(folder):
 
 
 RIPPLE_DIFFERENTIAL = ("divider_i", "divider_q", "limiter", "gate")
-RIPPLE_NODES = ("limiter_emitter", "ctl", "tail")
+RIPPLE_NODES = ("limiter_emitter", "ctl", "tail", "bias_line")
 
 
 def ripple(folder):

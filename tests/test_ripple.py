@@ -32,6 +32,7 @@ STAGE_TONES = {
     "gate_cm": 0.0019,
     "ctl": 0.0052,
     "tail": 0.0008,
+    "bias_line": 0.00024,
 }
 FUNDAMENTALS = {"divider_i_dm": 0.45, "divider_q_dm": 0.40, "limiter_dm": 1.10, "gate_dm": 0.52}
 
@@ -114,7 +115,7 @@ def test_stage_tones_read_their_own_columns(tmp_path):
         assert figures[f"ch1_{stage}_dm_ripple_db"] == pytest.approx(expected, abs=0.01), stage
 
 
-@pytest.mark.parametrize("name", ["divider_q_cm", "limiter_emitter", "gate_dm", "ctl", "tail"])
+@pytest.mark.parametrize("name", ["divider_q_cm", "limiter_emitter", "gate_dm", "ctl", "tail", "bias_line"])
 def test_missing_stage_column_fails(tmp_path, name):
     write_record(tmp_path, ripple_record(drop=(name,)))
     assert post_fails("ripple", tmp_path)
