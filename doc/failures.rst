@@ -142,6 +142,36 @@ schematic. No figure comes from a model.
      - An HBT cascode with its base 65 mV under vcc (150 mV gave 0.39 V of
        forward VBC on the pair at slow_hot) and a 49-unit tail: 0.90 to
        1.01 V of VCE.
+   * - divchain
+     - With ripple on the divider alone, channel 1 read -40.7 dBc at
+       slow_cold (ripple bench, extracted core). The f0/16 outputs carried
+       12 mV of 249.6 MHz common mode and a tone of -45 dB (I16) under the
+       f0/16 fundamental.
+     - The stage 4 loads hang on vcc, so the outputs follow the ripple into
+       the core's limiter emitters. Stage 4's tail nodes follow vcc through
+       the stage 3 followers, and the tails' own drains turn that into
+       amplitude ripple: an ideal tail took the tone to -72 dB in a
+       diagnostic divider run.
+     - The stage 4 loads sit on vf4, vcc through 150 ohm with 20 pF, a 3 ns
+       pole. The outputs carry 2.5 mV and channel 1 reads -52.0 dBc at
+       slow_cold (doc/design_review.rst section 5).
+   * - divchain
+     - Stage 4 tails 4 um long (the same W/L) moved the f0/16 tone from
+       -49 and -43 dB to -47 and -52 dB (I16, Q16), and an f0/16 output
+       buffer with a 4 um tail read 1.14 Vppd instead of 0.43 (divider-only
+       diagnostic runs at slow_cold).
+     - At the same vbn a 4 um long device of the same W/L carries two to
+       three times the current of the 1 um unit that the bias mirrors
+       (stage 4 drew 0.37 mA more, the buffer about 1 mA instead of 0.4),
+       and its larger drain takes more charge at each ripple edge.
+     - Not used. Every tail keeps the 4 um by 1 um unit.
+   * - divchain
+     - An f0/16 output buffer, a pair with 1 um tail units and its loads on a
+       follower of a twice low-passed vcc, put out 16 mV of ripple common
+       mode instead of 12 (divider-only diagnostic run at slow_cold).
+     - The buffer's tail node follows its input common mode, and the
+       follower node that fed its loads swung 58 mVpp with the switching.
+     - Not used; the stage 4 loads take the filtered supply instead.
    * - ssb_core
      - In operation the f0/16 limiters reached 1.87 V of VCE and the
        amplitude-loop detectors and replica 1.76 V (probe of the core bench
@@ -302,6 +332,16 @@ schematic. No figure comes from a model.
      - The 4 ns filter left the limiter current rising through the window
        at 20 ns, so the window held a ramp, not ripple.
      - Not used in that form (section 3 of doc/design_review.rst).
+   * - ripple bench
+     - With ripple on every block the bench read -35.06 dBc at slow_cold,
+       1.0 dB under the spectrum bench's -34.04 dBc on the same schedule,
+       window and step, and its run without ripple started in another
+       divider state.
+     - Each divide-by-2 stage starts in either phase, and numerical noise
+       in the ramp picks it, which moves f0/16 against f0/2 and the ripple.
+     - Sinks hold one master output of each stage until 6 ns, so every run
+       starts in the state that divider_state names. State 1 reads
+       -34.06 dBc.
 
 3 Real-number model
 ===================
