@@ -10,9 +10,9 @@ Orphase ripple attribution bench: ripple on one block's supply, channel 1 after 
 * signoff sim ... --at ripple_block=0,1,2,3,4,5,6,7 --at divider_state=N.
 *
 * The select schedule, time step and tolerance are the spectrum bench's, and
-* the run stops after its channel 1 window, so ripple_block=7 gives the
-* spectrum bench's channel 1 figure. An earlier window or a tighter step
-* moved the every-block figure by several dB (doc/design_review.rst).
+* the run stops after its channel 1 window, so that ripple_block=7 gives the
+* spectrum bench's channel 1 figure. A window at 20 ns fell inside the gate
+* amplitude loop's settling (Orphase design review, section 5).
 
 .include ../circuit/bias.spice
 .include ../circuit/divchain.spice

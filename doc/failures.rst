@@ -154,7 +154,7 @@ schematic. No figure comes from a model.
        diagnostic divider run.
      - The stage 4 loads sit on vf4, vcc through 150 ohm with 20 pF, a 3 ns
        pole. The outputs carry 2.5 mV and channel 1 reads -52.0 dBc at
-       slow_cold (doc/design_review.rst section 5).
+       slow_cold (Orphase design review, section 5).
    * - divchain
      - Stage 4 tails 4 um long (the same W/L) moved the f0/16 tone from
        -49 and -43 dB to -47 and -52 dB (I16, Q16), and an f0/16 output
