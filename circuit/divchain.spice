@@ -148,13 +148,7 @@ Xfm3p  vcc gnd m3p em3p follower rlen=545u                     ; 7.5 kohm, 0.2 m
 Xfm3n  vcc gnd m3n em3n follower rlen=545u                     ; 7.5 kohm, 0.2 mA
 
 * stage 4, f0/16 quadrature
-* The stage 4 loads hang on vf4, a low-passed vcc, so the f0/16 outputs do
-* not carry the supply ripple as common mode into the core's limiters. The
-* pole is kept at 3 ns, so vf4 has settled well before the first window.
-XRf4   vcc  vf4  gnd rsil w=2u l=42.3u b=0                     ; 150 ohm, 60 mV at both latches' 0.4 mA
-XCf4a  vf4  gnd  cap_cmim w=82u l=82u                          ; 10 pF
-XCf4b  vf4  gnd  cap_cmim w=82u l=82u                          ; 10 pF
-Xdiv4  vf4 gnd vbn em3p em3n m4p m4n s4p s4n div2 units=8 rlen=77.4u rwid=0.5u       ; 0.2 mA per latch, 1.08 kohm
+Xdiv4  vcc gnd vbn em3p em3n m4p m4n s4p s4n div2 units=8 rlen=77.4u rwid=0.5u       ; 0.2 mA per latch, 1.08 kohm
 
 * f0/16 drivers
 Xfi16p vcc gnd m4p i16p follower rlen=272u                     ; 3.75 kohm, 0.4 mA, sinks the filter edges
