@@ -152,9 +152,22 @@ schematic. No figure comes from a model.
        the stage 3 followers, and the tails' own drains turn that into
        amplitude ripple: an ideal tail took the tone to -72 dB in a
        diagnostic divider run.
-     - The stage 4 loads sit on vf4, vcc through 150 ohm with 20 pF, a 3 ns
-       pole. The outputs carry 2.5 mV and channel 1 reads -52.0 dBc at
-       slow_cold (Orphase design review, section 5).
+     - Tried: the stage 4 loads on vf4, vcc through 150 ohm with 20 pF, a
+       3 ns pole. The outputs carried 2.5 mV and channel 1 read -52.0 dBc at
+       slow_cold, but the filter failed power-up (next row) and was taken
+       out. The share stands (Orphase design review, section 5).
+   * - divchain
+     - With the stage 4 loads on vf4 the spectrum bench counted 11,425 SOA
+       warnings in power-up at slow_cold: the f0/16 followers reached
+       2.36 V of VCE at 2 ns and the core's limiters 1.88 V at 4.8 ns.
+     - vf4 lagged the 2 ns supply ramp through its 3 ns pole (0.68 V at
+       2 ns against 2.39 V of vcc), so the f0/16 outputs sat near ground
+       while the collectors rose with vcc.
+     - Not solved. An hv PMOS across the filter resistor, its gate
+       low-passed from vcc, did not help at 400 or 1600 um: the gate
+       followed vcc through the device's own gate capacitance (1.04 V at
+       1 ns against 1.20 V of vcc). The bypass needs a gate capacitor to
+       ground well above that capacitance, or a start-up circuit.
    * - divchain
      - Stage 4 tails 4 um long (the same W/L) moved the f0/16 tone from
        -49 and -43 dB to -47 and -52 dB (I16, Q16), and an f0/16 output
