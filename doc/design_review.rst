@@ -400,3 +400,373 @@ too and stands in signoff/pending with this case. The slowest converter and
 shifter are at slow MOS and 125 C whatever the passives, as at slow_hot, so
 the hop budget of slow_hot covers them. The whole-circuit rows were not run
 at these corners.
+
+5 Ripple attribution with the extracted core
+============================================
+
+This section gives the ripple shares of the present circuits, the 249.6 MHz
+tone along the f0/16 path of the I16 side, and what was tried on the
+divider's own share. Every figure comes from the ripple bench
+(benches/ripple.sp) or the spectrum bench, channel 1, with ssb_core as drawn
+and extracted and every other block as a schematic. The runs are ``signoff
+sim signoff/orphase.toml`` on 2026-12-21, with ``--samples 0`` where the
+bench has mismatch rows. Rows marked diagnostic are ngspice runs of a
+bench's run.sp with one change, which no design may use and which were not
+kept.
+
+5.1 Bench
+---------
+
+The bench of section 3.1 read -38.0 dBc with ripple on every block at
+slow_cold, where the spectrum bench read -33.6 dBc. Its window began at
+20 ns, with channel 1 selected from reset and the gate amplitude loop still
+settling (-43.6 dBc with no ripple at all), and it ran at reltol 1e-4 and a
+2.5 ps step against the spectrum bench's 1e-3 and 4 ps.
+
+The bench now includes the spectrum bench's select schedule
+(schedule.spice), takes its integration settings and its channel 1 window
+at 31.0 ns, and stops at 35.2 ns. That alone left the every-block figure
+1.0 dB under the spectrum bench's, and the run without ripple had started
+the divider in another state than the run with ripple everywhere. Each
+divide-by-2 stage can start in either phase, which moves f0/16 against
+f0/2 and the ripple in steps of 22.5 degrees of f0/16, and numerical noise
+in the supply ramp picks the phase. The phase of channel 1 against channel
+2 showed it: the first runs stood 90 and 135 degrees of f0/16 from the
+spectrum run. The bench therefore holds one master output of each stage low
+with a sink until 6 ns, after which the chain runs from the state that the
+parameter ``divider_state`` names. State 1 is that of the spectrum run
+below. Stopping at 46.2 ns instead of 35.2 ns changed nothing (-35.06 dBc
+both ways, diagnostic).
+
+The table below gives channel 1's worst ripple sideband at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 20 18
+
+   * - Run
+     - Commit
+     - Worst sideband
+     - cpu_s
+   * - spectrum bench, channel 1 window (``spectrum --corner slow_cold``)
+     - 5b023d4
+     - -34.04 dBc
+     - 348 (whole run)
+   * - ripple bench, every block, start state free
+     - 4baa913
+     - -35.06 dBc
+     - 231
+   * - ripple bench, no ripple, start state free
+     - 4baa913
+     - -65.96 dBc
+     - 237
+   * - ripple bench, every block, divider_state 0
+     - 3680202 (state set in the deck)
+     - -35.02 dBc
+     - 292
+   * - ripple bench, every block, divider_state 1
+     - 3680202
+     - -34.06 dBc
+     - 288
+
+In the spectrum run's start state the two benches agree within 0.02 dB, and
+the floor without ripple lies 31 dB under the every-block figure. The
+ripple row therefore depends by about 1 dB on a start state that the
+spectrum bench leaves to chance. The ripple bench runs in 200 to 300 s of
+analysis time against the spectrum bench's 348 s.
+
+At slow_hot the floor is higher. With no ripple the window reads
+-53.7 dBc (commit 2c7b5df), because the gate common mode is still
+settling from the hop at 24.6 ns: it rises by 25 to 30 mV over each f0/16
+period of the window, and the lower-pair tail by 8 mV. A diagnostic run
+that stays on channel 1 and takes the window at 39.0 ns reads -60.5 dBc.
+The spectrum bench's window sees the same settling, and shares at slow_hot
+that lie within about 6 dB of -53.7 dBc cannot be told from it.
+
+``make ripple-attribution`` runs every block at slow_cold and slow_hot in
+the state ``DIVIDER_STATE`` (default 1).
+
+5.2 Shares and stages
+---------------------
+
+measure/post.py gives the 249.6 MHz tone of each stage in peak mV, and of
+each differential signal also in dB under its own 499.2 MHz fundamental.
+The ripple's own fundamental is 12.7 mV. The table below gives channel 1's
+sidebands with ripple on one block at a time, upper (3744.0 MHz, the f0/2
+side) and lower (3244.8 MHz), from ``signoff sim signoff/orphase.toml
+ripple_attr --corner C --samples 0 --at ripple_block=N --at
+divider_state=1`` on commit 2a47e2f, whose circuits are those of 3680202.
+The every-block row at slow_cold and the divchain row at slow_hot are the
+runs of 3680202 in sections 5.1 and 5.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Ripple on
+     - slow_cold, upper / lower
+     - slow_hot, upper / lower
+   * - bias
+     - -61.5 / -74.1 dBc
+     - -54.1 / -53.8 dBc
+   * - divchain
+     - -40.0 / -50.0 dBc
+     - -45.1 / -47.2 dBc
+   * - ssb_core and coils
+     - -39.8 / -50.3 dBc
+     - -36.9 / -46.4 dBc
+   * - lomux
+     - -56.8 / -62.5 dBc
+     - -51.4 / -55.6 dBc
+   * - outbuf
+     - -61.6 / -75.9 dBc
+     - -56.1 / -52.4 dBc
+   * - cml2cmos and level_up
+     - -58.5 / -69.7 dBc
+     - -53.0 / -53.2 dBc
+   * - every block
+     - -34.1 / -45.1 dBc
+     - -36.9 / -45.5 dBc
+
+
+The core and the divider hold the largest shares at slow_cold, and the core
+alone at slow_hot. At slow_hot the shares of the bias, the outbuf and the
+converter lie at the floor of section 5.1 (-53.7 dBc) and cannot be told
+from it. The every-block figure at slow_hot (-36.9 dBc) was not compared
+with the spectrum bench, whose start state at that corner was not read.
+
+The next table gives the stages of the I16 path with ripple on every block,
+from the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Stage, ripple on every block
+     - slow_cold
+     - slow_hot
+   * - divider I16, differential
+     - 0.83 mV, -49.0 dB
+     - 0.88 mV, -53.5 dB
+   * - divider I16, common mode
+     - 11.51 mV
+     - 11.38 mV
+   * - divider Q16, differential
+     - 1.89 mV, -41.8 dB
+     - 2.55 mV, -44.3 dB
+   * - divider Q16, common mode
+     - 11.51 mV
+     - 11.38 mV
+   * - limiter emitter (xfi.lim)
+     - 11.91 mV
+     - 11.79 mV
+   * - limiter output (xfi.xp, xfi.xn), differential
+     - 1.59 mV, -47.8 dB
+     - 2.64 mV, -51.2 dB
+   * - limiter output, common mode
+     - 10.64 mV
+     - 8.70 mV
+   * - gates (i16fp, i16fn), differential
+     - 1.58 mV, -42.5 dB
+     - 3.01 mV, -40.3 dB
+   * - gates, common mode
+     - 11.05 mV
+     - 17.53 mV
+   * - ctl
+     - 0.79 mV
+     - 1.58 mV
+   * - lower-pair tail (xcii.tail)
+     - 6.28 mV
+     - 6.67 mV
+   * - tail gate line vbn
+     - 0.55 mV
+     - 0.56 mV
+   * - alternate f0/16 periods (I16)
+     - 1.15 ps
+     - 1.58 ps
+
+
+5.3 Divider share
+-----------------
+
+With ripple on the divider alone the divider puts out the whole ripple as
+common mode on its f0/16 outputs, about 12 mV on i16p/i16n and q16p/q16n.
+The core's limiter takes it on its emitter node and so on its tails. The
+outputs also carry a 249.6 MHz tone of -45 to -56 dB under the f0/16
+fundamental, which is amplitude ripple of stage 4, while alternate f0/16
+periods differ by about 1 ps, a tone near -65 dB. Retiming f0/16 by f0/2
+would therefore not have helped. In a divider-only diagnostic run (the
+divchain block bench's netlist at slow_cold, with the bias block on the
+clean ramp) ideal 25 uA units in the stage 4 tails took the tone from -49
+and -43 dB to -72 and -67 dB (I16, Q16). The tails' drains follow vcc
+through the stage 3 followers and the clock pairs, and the tails turn that
+into current.
+
+The attempts below were made in this order, at slow_cold. The divider-only
+runs give the tone of I16 and Q16 and the output common mode, the ripple
+bench runs (ripple_block 2, start state free, commit 4baa913 with the
+change) channel 1's sidebands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 22 34
+
+   * - Attempt
+     - Run
+     - Result
+   * - Divider as built
+     - divider-only, diagnostic
+     - -49.2 and -42.7 dB; 11.8 mV; alternate periods 0.89 ps apart
+   * - Stage 4 tails replaced by ideal 25 uA units
+     - divider-only, diagnostic
+     - -72.4 and -67.3 dB; 12.5 mV
+   * - Stage 4 tails 4 um long with the same W/L
+     - divider-only, diagnostic
+     - -47.0 and -51.8 dB; 11.1 mV; 0.37 mA more, since the longer device
+       carries more current at the same vbn
+   * - f0/16 output buffers, their loads on a follower of a twice
+       low-passed vcc, 4 um tails, stage 4 tails 4 um long
+     - divider-only, diagnostic
+     - 16.0 mV; 1.14 Vppd at the outputs instead of 0.43
+   * - The same buffers with 1 um tail units, stage 4 as built
+     - divider-only, diagnostic
+     - -48.1 and -42.1 dB; 16.3 mV; the loads' supply swung 58 mVpp
+   * - Stage 4 and its output followers on the clean ramp
+     - ripple bench, diagnostic
+     - -55.1 / -53.1 dBc; 0.48 mV
+   * - Stage 4 loads on vcc through 250 ohm with 20 pF
+     - ripple bench, diagnostic
+     - -58.0 / -53.3 dBc; 2.25 mV
+   * - The same, with the divider's tail gates on an ideal copy of vbn
+     - ripple bench, diagnostic
+     - -53.6 / -54.7 dBc, so the divider's pull on vbn is not the rest
+   * - Stage 4 loads on vf4, vcc through 150 ohm with 20 pF (3 ns)
+     - ripple bench, commit 2c7b5df, divider_state 1
+     - -56.1 / -52.0 dBc; 2.53 mV; power-up failed (below)
+   * - vf4 with an hv PMOS across 150 ohm, gate through 5 kohm and 1 pF
+       (400 um) or through 1.5 kohm alone (1600 um)
+     - divchain block bench, uncommitted
+     - 10,240 and 15,692 SOA warnings in power-up, f0/16 followers at up to
+       2.30 V of VCE
+   * - The same PMOS (1600 um) with 20 pF from its gate to ground, gate
+       through 330 ohm
+     - divchain block bench, uncommitted
+     - 1264 SOA warnings in power-up, 1.74 V of VCE between 1.36 and
+       1.70 ns
+
+The stage 4 loads on vf4 met the divider's budget at slow_cold and gained
+5.8 dB in the spectrum bench, but failed power-up. The table below gives
+the divider share before (the circuits of 3680202, divider_state 1) and
+with vf4 (commit 2c7b5df), with the stages of the I16 path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Ripple on the divider
+     - slow_cold, before
+     - slow_cold, vf4
+     - slow_hot, before
+     - slow_hot, vf4
+   * - channel 1, upper / lower
+     - -39.98 / -50.01 dBc
+     - -56.07 / -52.01 dBc
+     - -45.07 / -47.18 dBc
+     - -46.80 / -47.73 dBc
+   * - divider I16, differential
+     - 0.39 mV, -55.6 dB
+     - 0.36 mV, -56.2 dB
+     - 0.49 mV, -58.6 dB
+     - 0.43 mV, -59.7 dB
+   * - divider I16, common mode
+     - 11.95 mV
+     - 2.53 mV
+     - 11.81 mV
+     - 2.27 mV
+   * - divider Q16, differential
+     - 1.29 mV, -45.2 dB
+     - 1.05 mV, -47.0 dB
+     - 1.92 mV, -46.7 dB
+     - 0.88 mV, -53.5 dB
+   * - divider Q16, common mode
+     - 11.95 mV
+     - 2.53 mV
+     - 11.81 mV
+     - 2.12 mV
+   * - limiter emitter (xfi.lim)
+     - 12.04 mV
+     - 2.34 mV
+     - 12.07 mV
+     - 2.19 mV
+   * - limiter output (xfi.xp, xfi.xn), differential
+     - 1.05 mV, -51.3 dB
+     - 0.72 mV, -54.6 dB
+     - 1.16 mV, -58.3 dB
+     - 0.64 mV, -63.5 dB
+   * - limiter output, common mode
+     - 1.60 mV
+     - 0.50 mV
+     - 2.11 mV
+     - 0.17 mV
+   * - gates (i16fp, i16fn), differential
+     - 0.76 mV, -48.9 dB
+     - 0.67 mV, -49.9 dB
+     - 1.58 mV, -45.9 dB
+     - 1.70 mV, -45.2 dB
+   * - gates, common mode
+     - 2.14 mV
+     - 2.31 mV
+     - 10.84 mV
+     - 11.49 mV
+   * - ctl
+     - 0.78 mV
+     - 0.42 mV
+     - 0.97 mV
+     - 0.77 mV
+   * - lower-pair tail (xcii.tail)
+     - 0.86 mV
+     - 0.80 mV
+     - 3.32 mV
+     - 3.56 mV
+   * - tail gate line vbn
+     - 0.12 mV
+     - 0.11 mV
+     - 0.13 mV
+     - 0.11 mV
+   * - alternate f0/16 periods (I16)
+     - 0.98 ps
+     - -0.76 ps
+     - 1.55 ps
+     - -1.23 ps
+
+
+The spectrum bench at slow_cold with vf4 (commit 2c7b5df) read
+ripple_dbc -39.37 dBc against -33.58, image -46.67 dBc against -46.54,
+spurs -30.75 dBc both, I/Q phase 0.13 against 0.14 degrees, amplitude
+388 mVppd both and 124.7 mW against 124.8 (at slow_cold). It also counted
+11,425 SOA warnings in power-up against none. vf4 lagged the 2 ns supply
+ramp through its 3 ns pole (0.68 V at 2 ns), so the f0/16 outputs sat near
+ground while the collectors of the f0/16 followers and of the core's
+limiters rose with vcc, to 2.36 and 1.88 V of VCE. An hv PMOS across the
+filter resistor, its gate low-passed from vcc, did not help at 400 or
+1600 um, because its gate followed vcc through the device's own gate
+capacitance. The filter was therefore taken out (commit 2a47e2f), and the
+divider's share stands at -40.0 dBc at slow_cold and -45.1 dBc at slow_hot.
+With 20 pF from the PMOS's gate to ground (1600 um, gate through 330 ohm,
+uncommitted) vf4 followed vcc from 2 ns on, but the f0/16 followers still
+reached 1.74 V of VCE between 1.36 and 1.70 ns, while vcc was under the
+PMOS's threshold (1264 warnings in the divchain block bench at slow_cold).
+A clamp that conducts earlier in the ramp has not been tried.
+
+At slow_hot vf4 gained only 1.7 dB (-46.8 dBc). There the f0/16 path is
+clean with vf4 (limiter output tone -63.5 dB), while the gates still carry
+11.5 mV of common mode and a -45.2 dB tone, close to the settling of
+section 5.1. Whether the rest comes through the f0/2 outputs' common mode,
+which also follows vcc and reaches the lower pairs' drains through the
+quads, has not been run.
+
+The divider of commit 2a47e2f differs from that of 5b023d4 only in
+comments, so its block figures stand. The divchain block bench on 5b023d4
+(``signoff sim signoff/orphase.toml divchain --corner slow_cold``) gives
+f16_mhz 499.199, an f0/2 quadrature error of -0.010 degrees, 1.006 V of LO
+buffer VCE and no SOA warning, in 238 s.
