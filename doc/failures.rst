@@ -166,8 +166,10 @@ schematic. No figure comes from a model.
      - Not solved. An hv PMOS across the filter resistor, its gate
        low-passed from vcc, did not help at 400 or 1600 um: the gate
        followed vcc through the device's own gate capacitance (1.04 V at
-       1 ns against 1.20 V of vcc). The bypass needs a gate capacitor to
-       ground well above that capacitance, or a start-up circuit.
+       1 ns against 1.20 V of vcc). With 20 pF from its gate to ground the
+       followers still reached 1.74 V between 1.36 and 1.70 ns, while vcc
+       was under the PMOS's threshold (1264 warnings, divchain bench at
+       slow_cold). The filter was taken out.
    * - divchain
      - Stage 4 tails 4 um long (the same W/L) moved the f0/16 tone from
        -49 and -43 dB to -47 and -52 dB (I16, Q16), and an f0/16 output
