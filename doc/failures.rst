@@ -142,6 +142,51 @@ schematic. No figure comes from a model.
      - An HBT cascode with its base 65 mV under vcc (150 mV gave 0.39 V of
        forward VBC on the pair at slow_hot) and a 49-unit tail: 0.90 to
        1.01 V of VCE.
+   * - divchain
+     - With ripple on the divider alone, channel 1 read -40.7 dBc at
+       slow_cold (ripple bench, extracted core). The f0/16 outputs carried
+       12 mV of 249.6 MHz common mode and a tone of -45 dB (I16) under the
+       f0/16 fundamental.
+     - The stage 4 loads hang on vcc, so the outputs follow the ripple into
+       the core's limiter emitters. Stage 4's tail nodes follow vcc through
+       the stage 3 followers, and the tails' own drains turn that into
+       amplitude ripple: an ideal tail took the tone to -72 dB in a
+       diagnostic divider run.
+     - Tried: the stage 4 loads on vf4, vcc through 150 ohm with 20 pF, a
+       3 ns pole. The outputs carried 2.5 mV and channel 1 read -52.0 dBc at
+       slow_cold, but the filter failed power-up (next row) and was taken
+       out. The share stands (Orphase design review, section 5).
+   * - divchain
+     - With the stage 4 loads on vf4 the spectrum bench counted 11,425 SOA
+       warnings in power-up at slow_cold: the f0/16 followers reached
+       2.36 V of VCE at 2 ns and the core's limiters 1.88 V at 4.8 ns.
+     - vf4 lagged the 2 ns supply ramp through its 3 ns pole (0.68 V at
+       2 ns against 2.39 V of vcc), so the f0/16 outputs sat near ground
+       while the collectors rose with vcc.
+     - Not solved. An hv PMOS across the filter resistor, its gate
+       low-passed from vcc, did not help at 400 or 1600 um: the gate
+       followed vcc through the device's own gate capacitance (1.04 V at
+       1 ns against 1.20 V of vcc). With 20 pF from its gate to ground the
+       followers still reached 1.74 V between 1.36 and 1.70 ns, while vcc
+       was under the PMOS's threshold (1264 warnings, divchain bench at
+       slow_cold). The filter was taken out.
+   * - divchain
+     - Stage 4 tails 4 um long (the same W/L) moved the f0/16 tone from
+       -49 and -43 dB to -47 and -52 dB (I16, Q16), and an f0/16 output
+       buffer with a 4 um tail read 1.14 Vppd instead of 0.43 (divider-only
+       diagnostic runs at slow_cold).
+     - At the same vbn a 4 um long device of the same W/L carries two to
+       three times the current of the 1 um unit that the bias mirrors
+       (stage 4 drew 0.37 mA more, the buffer about 1 mA instead of 0.4),
+       and its larger drain takes more charge at each ripple edge.
+     - Not used. Every tail keeps the 4 um by 1 um unit.
+   * - divchain
+     - An f0/16 output buffer, a pair with 1 um tail units and its loads on a
+       follower of a twice low-passed vcc, put out 16 mV of ripple common
+       mode instead of 12 (divider-only diagnostic run at slow_cold).
+     - The buffer's tail node follows its input common mode, and the
+       follower node that fed its loads swung 58 mVpp with the switching.
+     - Not used; the stage 4 loads take the filtered supply instead.
    * - ssb_core
      - In operation the f0/16 limiters reached 1.87 V of VCE and the
        amplitude-loop detectors and replica 1.76 V (probe of the core bench
@@ -419,6 +464,16 @@ schematic. No figure comes from a model.
      - A straight-line drift, eleven tones in a 48 ns window so that the
        crossover lies clear of the lowest tone, and a test with a settling
        drift. The probe resistance now comes out at 206 ohm at every tone.
+   * - ripple bench
+     - With ripple on every block the bench read -35.06 dBc at slow_cold,
+       1.0 dB under the spectrum bench's -34.04 dBc on the same schedule,
+       window and step, and its run without ripple started in another
+       divider state.
+     - Each divide-by-2 stage starts in either phase, and numerical noise
+       in the ramp picks it, which moves f0/16 against f0/2 and the ripple.
+     - Sinks hold one master output of each stage until 6 ns, so every run
+       starts in the state that divider_state names. State 1 reads
+       -34.06 dBc.
 
 3 Real-number model
 ===================
