@@ -59,6 +59,11 @@ Vrx      vrx 0 pwl(0 0 2n 2.5)
 Xrx_i    vrx 0 lo_i_p lo_i_n rx_quad
 Xrx_q    vrx 0 lo_q_p lo_q_n rx_quad
 
+* clk16 pin load: 100 fF and one kit flop's clock input, on their own supply
+Cpin     clk16 0 100f
+Vuser    vuser 0 pwl(0 0 2n {vlogic})
+Xuser    user_q user_qn clk16 user_qn vuser vuser 0 sg13g2_dfrbp_1
+
 * ============================================================================
 * divider start state
 * ============================================================================
@@ -99,9 +104,9 @@ Xmux_i   vcc_mux 0 vbn i2p i2n tip tin dir dirb mip min lomux
 Xmux_q   vcc_mux 0 vbn q2p q2n tqp tqn dir dirb mqp mqn lomux
 Xbuf_i   vcc_buf 0 vbn mip min lo_i_p lo_i_n outbuf
 Xbuf_q   vcc_buf 0 vbn mqp mqn lo_q_p lo_q_n outbuf
-Xconv    vcc_conv 0 vlogic vbn i16p i16n clk16 cml2cmos
-Xconv_q  vcc_conv 0 vlogic vbn q16p q16n clk16_dummy cml2cmos
-Xretime  clk16 rst_n chan1 chan0 sideband direct vlogic 0 chan_retimer
+Xconv    vcc_conv 0 vlogic vbn i16p i16n clk16 clkrt cml2cmos
+Xconv_q  vcc_conv 0 vlogic vbn q16p q16n clk16_dummy clkrt_dummy cml2cmos
+Xretime  clkrt rst_n chan1 chan0 sideband direct vlogic 0 chan_retimer
 Xshift_s vcc_conv 0 vlogic sideband sb sbb level_up
 Xshift_d vcc_conv 0 vlogic direct dir dirb level_up
 
