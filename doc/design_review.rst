@@ -937,3 +937,100 @@ comments, so its block figures stand. The divchain block bench on 5b023d4
 (``signoff sim signoff/orphase.toml divchain --corner slow_cold``) gives
 f16_mhz 499.199, an f0/2 quadrature error of -0.010 degrees, 1.006 V of LO
 buffer VCE and no SOA warning, in 238 s.
+
+6 Third review: the drawn core and the gate amplitude loop
+===========================================================
+
+The third review read the drawn core with its gate amplitude loop, the
+clk16 pin and the benches, and reported findings 20 to 24 below. Each was
+shown in a short run on the circuits of commit 5b023d4, fixed at its cause,
+and run again. The runs are ``signoff sim signoff/orphase.toml BENCH
+--corner C`` on 2026-12-21 with the extracted core and every other block
+as a schematic, unless a row names another command. Section 3.2 gives the
+MOS limits bench, section 3.3 the loop-gain bench and section 5 the ripple
+attribution.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 29 29 29
+
+   * - No.
+     - Severity
+     - Failing case and its run
+     - Fix and the run after it
+     - Covered by
+   * - 20
+     - critical
+     - clk16 was both the pin and the retimer's clock, pulled up by one hv
+       pmos with only vlogic of gate drive. With the rated pin load (100 fF
+       and one sg13g2_dfrbp_1 clock input) the converter bench at slow_cold
+       swung clk16 from -0.05 to 0.21 V, so it never crossed vlogic/2.
+     - The square-up on vcc drives thick-gate nmos pull-downs under a thin
+       cross-coupled pmos pair on vlogic, which drives one kit buffer
+       (sg13g2_buf_2). From it sg13g2_buf_8 drives the pin and
+       sg13g2_buf_2 the retimer (net clkrt). Converter bench with the rated
+       load: full swing, duty 47.5 to 53.3% and 491 to 1044 ps from the
+       f0/16 crossing over the four corners. Hop bench at slow_hot:
+       4.69 ns.
+     - rows clk16_swing and clk16_duty at every corner; the rated load sits
+       on clk16 in the harness of the spectrum, hop and trim benches and in
+       the ripple bench
+   * - 21
+     - critical
+     - No MOS had been checked against the kit's limits. The mos_soa bench
+       (section 3.2) counted 36 to 72 device and limit pairs in operation,
+       every one in ssb_core: the lv limiter cascodes (VGB to 2.64 V), the
+       off trim switches under a floating node (2.2 V), the lower pairs
+       (1.82 V), the gate bias sinks (1.84 V) and the gate follower sinks
+       (1.73 V in power-up).
+     - The limiter cascodes are sg13_hv_nmos. The hv cards' 1.6 V VDB and
+       VSB limits are judged at the cards' 3.0 V VDS limit (section 3.2).
+       The other core devices are not restacked yet, so both mos_soa rows
+       stand in signoff/pending.
+     - rows mos_soa and mos_soa_powerup at every corner (pending)
+   * - 22
+     - major
+     - ctl carried 1.07 mV at 249.6 MHz at typical and 1.72 mV at
+       slow_hot (core bench), so the loop might read the supply ripple as
+       an amplitude error.
+     - Holding ctl with a 1 nF bench capacitor from its settled value
+       (core bench parameter ctl_hold, a diagnostic) moved the channel 1
+       sideband at slow_cold from -33.55 to -34.71 dBc on the core of
+       commit 5d96d3c, and from -39.62 to -38.92 dBc on that of a44ff02,
+       so the loop is not a share worth its own fix. With the limiter tail
+       cascode ctl carries 0.58 to 1.18 mV. The detector and replica lags
+       were left as they are.
+     - core bench figure ctl_ripple_mv; ripple row; row
+       gate_loop_phase_margin
+   * - 23
+     - major
+     - XMk capped the limiter's tail current from the tail line, so at
+       slow_hot 1.6 mA reached the 1.3 times larger load and saturated the
+       limiters. gate_loop_settle read 20.03 ns at slow_hot (core bench)
+       and 22.0 ns at the crossed corner fast_hot_low.
+     - The cap current comes from an rsil replica of the load (XRk1 and
+       XRk2 into XMkr), so cap current times load stays near 0.85 V at
+       every corner, and the lead resistor XRz went from 1 to 1.5 kohm
+       against the start-up overshoot. gate_loop_settle: 16.0, 16.0, 18.0
+       and 12.0 ns at typical, slow_cold, slow_hot and fast_cold, and
+       18.0 ns at fast_hot_low (``signoff sim signoff/crossed/crossed.toml
+       core --corner fast_hot_low``).
+     - row gate_loop_settle at every corner; make crossed-corners
+   * - 24
+     - major
+     - Each gate follower sank 1.5 mA against the 1.45 mA peak that the
+       75 ohm notch and the gates draw at each trough. Its least current
+       fell to 0.6% of its mean at slow_hot and 10% at typical (core bench
+       figure follower_least_share).
+     - The sinks are 100 units (3.1 mA at typical) behind 180 ohm. A
+       150 ohm notch with half the capacitance was tried first (commit
+       5d96d3c) and dropped, because the sinks alone were enough. Least
+       share 0.45, 0.50, 0.29 and 0.49 at typical, slow_cold, slow_hot and
+       fast_cold.
+     - core bench figure follower_least_share at every corner; image rows
+
+The review also found that the LO buffer's comment counted five bases where
+each LO net drives seventeen (sixteen quad bases in two Gilbert cells and
+one multiplexer follower). The comment in circuit/divchain.spice now says
+so. The loop-gain figure that the review asked for is the gate_loop bench
+of section 3.3.
