@@ -1034,3 +1034,134 @@ each LO net drives seventeen (sixteen quad bases in two Gilbert cells and
 one multiplexer follower). The comment in circuit/divchain.spice now says
 so. The loop-gain figure that the review asked for is the gate_loop bench
 of section 3.3.
+
+7 Ripple after the core changes
+===============================
+
+The core changes of findings 22 to 24 came with a cascode under each
+limiter tail, whose gate (vcl) is a diode fed from a cascoded pmos mirror,
+so that neither the supply ripple nor the lower-pair gate bias reaches it.
+The limiter tails no longer turn the ripple on their emitter node into
+current. The table below gives the spectrum bench's ripple figure before (the CI run
+of commit a863bca; the reference run of section 5.1 on commit 5b023d4 read
+-33.6 dBc at slow_cold) and after (commit 1ed1f80, ``signoff sim
+signoff/orphase.toml spectrum --corner C --samples 0``), with the extracted
+core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - ripple_dbc
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - before
+     - -35.0 dBc
+     - -33.0 dBc
+     - -34.3 dBc
+     - -36.2 dBc
+   * - after
+     - -40.5 dBc
+     - -39.6 dBc
+     - -38.2 dBc
+     - -40.3 dBc
+   * - channel 1, f0/2 side, I / Q
+     - -43.0 / -42.9 dBc
+     - -40.4 / -40.0 dBc
+     - -43.7 / -42.5 dBc
+     - -42.2 / -40.3 dBc
+   * - channel 3, f0/2 side, I / Q
+     - -40.5 / -40.9 dBc
+     - -39.6 / -39.8 dBc
+     - -38.3 / -38.2 dBc
+     - -41.6 / -41.2 dBc
+
+The row is still missed at slow_cold and slow_hot, now on channel 3. The
+ripple bench at slow_cold on the same circuits (``signoff sim
+signoff/orphase.toml ripple_attr --corner slow_cold --samples 0 --at
+ripple_block=2,3,7 --at divider_state=1``) reads channel 1 as below. It
+runs channel 1 alone, so it does not show channel 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Ripple on
+     - divchain
+     - ssb_core and coils
+     - every block
+   * - channel 1, upper / lower
+     - -46.7 / -54.1 dBc
+     - -42.5 / -51.7 dBc
+     - -38.4 / -46.6 dBc
+   * - divider I16 and Q16, differential
+     - -55.8 and -45.4 dB
+     - -54.3 and -54.2 dB
+     - -48.6 and -41.7 dB
+   * - divider outputs, common mode
+     - 12.0 mV
+     - 0.35 mV
+     - 11.5 mV
+   * - limiter emitter (xfi.lim)
+     - 12.4 mV
+     - 0.18 mV
+     - 12.2 mV
+   * - limiter output, differential
+     - 0.32 mV, -61.3 dB
+     - 0.47 mV, -57.9 dB
+     - 0.68 mV, -54.6 dB
+   * - limiter output, common mode
+     - 0.36 mV
+     - 12.2 mV
+     - 11.8 mV
+   * - gates, differential
+     - 0.29 mV, -57.3 dB
+     - 0.47 mV, -53.0 dB
+     - 0.66 mV, -50.1 dB
+   * - gates, common mode
+     - 2.9 mV
+     - 11.9 mV
+     - 11.9 mV
+   * - ctl
+     - 0.28 mV
+     - 0.68 mV
+     - 0.56 mV
+   * - lower-pair tail (xcii.tail)
+     - 1.2 mV
+     - 7.2 mV
+     - 6.6 mV
+
+The divider's share fell from -40.0 to -46.7 dBc with the core change
+alone, because the limiter now takes the divider's 12 mV of output common
+mode on its emitter node (12.4 mV) without turning it into tail current.
+The divider's own differential tone on Q16 (-45.4 dB) is the amplitude
+ripple of stage 4 of section 5.3. The core's own share is now the larger
+one (-42.5 dBc). Its path no longer runs through the limiter, whose output
+carries a tone 58 dB down, but through the gates. The gates carry the whole
+ripple as common mode, from the followers (whose bases sit on the limiter
+loads, tied to vcc) through the 8.4 pF coupling capacitors and from lpb.
+The lower-pair tail node follows it (7.2 mV), and the tail device turns
+that into current, which modulates the conversion gain of every cell. The
+tail sits 0.27 V over ground at slow_hot, so it cannot take a cascode
+without more headroom in the cell.
+
+One more attempt was made on top of these circuits: the divider's stage 4
+loads on a 150 ohm, 20 pF low-pass of vcc (vf4, as in section 5.3), the
+f0/16 drivers' collectors on a second low-pass (vf16), and the limiter
+cascode gates on vcc through 3 kohm with 1 pF, so that the limiters' VCE
+follows the lagging f0/16 outputs at power-up. It removed the power-up
+failure of section 5.3 (no HBT SOA warning at slow_cold or slow_hot) and
+took channel 1 from -40.0 to -41.4 dBc at slow_cold, but channel 3 stayed
+at -39.6 dBc at slow_cold and -38.1 dBc at slow_hot (spectrum bench, an
+uncommitted copy of commit 1ed1f80 with those changes), so it was not kept.
+
+The remaining levers are in the cell: a gate common mode that does not
+follow vcc (the limiter loads and the lpb chain on a low-passed supply,
+which section 5.3 shows must not lag the supply ramp), and a lower-pair tail
+that holds its current against its drain, which needs headroom that the
+present levels of the LO common mode and the quad emitters do not leave at
+slow_hot. The same levels put the lower pairs' drains and gates over the
+lv devices' 1.6 V limits at 2.625 V (section 3.2), so both are for one
+restack of the cell's levels.

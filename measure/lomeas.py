@@ -202,6 +202,16 @@ def ripple_frequencies():
     return [j * F_REP for j in range(1, int(2 * F0 / F_REP) + 1, 2)]
 
 
+def ripple_sides(spectrum, channel):
+    """Ripple sidebands of one output in dBc: next above and below the
+    carrier, and the worst tone at an odd multiple of 249.6 MHz."""
+    carrier_frequency = CARRIER[channel]
+    carrier = spectrum.magnitude(carrier_frequency)
+    return {"upper": dbc(spectrum.magnitude(carrier_frequency + F_REP), carrier),
+            "lower": dbc(spectrum.magnitude(carrier_frequency - F_REP), carrier),
+            "worst": max(dbc(spectrum.magnitude(f), carrier) for f in ripple_frequencies())}
+
+
 def output_figures(spectrum, channel):
     """Figures of one output in one channel window, in dBc and mVppd."""
     carrier_frequency = CARRIER[channel]

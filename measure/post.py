@@ -95,16 +95,13 @@ def ripple(folder):
     for channel, start in windows(marks):
         if channel not in lomeas.CARRIER:
             raise lomeas.MeasureError(f"unknown channel '{channel}'")
-        carrier_frequency = lomeas.CARRIER[channel]
 
         # pins
         sides = {"upper": [], "lower": [], "worst": []}
         for output in ("lo_i", "lo_q"):
             spectrum = lomeas.Spectrum(time, lomeas.column(table, output), start)
-            carrier = spectrum.magnitude(carrier_frequency)
-            sides["upper"].append(lomeas.dbc(spectrum.magnitude(carrier_frequency + lomeas.F_REP), carrier))
-            sides["lower"].append(lomeas.dbc(spectrum.magnitude(carrier_frequency - lomeas.F_REP), carrier))
-            sides["worst"].append(lomeas.output_figures(spectrum, channel)["ripple_dbc"])
+            for side, value in lomeas.ripple_sides(spectrum, channel).items():
+                sides[side].append(value)
         for side, values in sides.items():
             figures[f"{channel}_ripple_{side}_dbc"] = max(values)
 
@@ -282,15 +279,11 @@ def core_ripple(table, found):
     figures = {}
     worst = {"ripple_dbc": [], "gate_ripple_dbc": [], "ctl_ripple_mv": []}
     for channel, start in found:
-        carrier_frequency = lomeas.CARRIER[channel]
         sides = {"upper": [], "lower": [], "worst": []}
         for output in ("tank_i", "tank_q"):
             spectrum = lomeas.Spectrum(time, lomeas.column(table, output), start)
-            carrier = spectrum.magnitude(carrier_frequency)
-            sides["upper"].append(lomeas.dbc(spectrum.magnitude(carrier_frequency + lomeas.F_REP), carrier))
-            sides["lower"].append(lomeas.dbc(spectrum.magnitude(carrier_frequency - lomeas.F_REP), carrier))
-            sides["worst"].append(max(lomeas.dbc(spectrum.magnitude(f), carrier)
-                                      for f in lomeas.ripple_frequencies()))
+            for side, value in lomeas.ripple_sides(spectrum, channel).items():
+                sides[side].append(value)
         figures[f"{channel}_ripple_upper_dbc"] = max(sides["upper"])
         figures[f"{channel}_ripple_lower_dbc"] = max(sides["lower"])
         figures[f"{channel}_ripple_dbc"] = max(sides["worst"])
