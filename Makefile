@@ -62,10 +62,7 @@ picture: build/gds/ssb_core.gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The tests run beside the sign-off, which keeps the cores busy for half an
-# hour, so that they add nothing to its time.
-check: all
-	$(MAKE) --no-print-directory -j2 test signoff
+check: all test signoff
 
 # The configurations run side by side and their logs print in turn.
 signoff: all

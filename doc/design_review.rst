@@ -1044,9 +1044,8 @@ so that neither the supply ripple nor the lower-pair gate bias reaches it.
 The limiter tails no longer turn the ripple on their emitter node into
 current. The table below gives the spectrum bench's ripple figure before (the CI run
 of commit a863bca; the reference run of section 5.1 on commit 5b023d4 read
--33.6 dBc at slow_cold) and after (commit 1ed1f80, ``signoff sim
-signoff/orphase.toml spectrum --corner C --samples 0``), with the extracted
-core.
+-33.6 dBc at slow_cold) and after (the CI run of commit ade0af8, whose
+circuits are those of 1ed1f80), with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -1064,21 +1063,26 @@ core.
      - -36.2 dBc
    * - after
      - -40.5 dBc
-     - -39.6 dBc
+     - -38.3 dBc
      - -38.2 dBc
      - -40.3 dBc
    * - channel 1, f0/2 side, I / Q
      - -43.0 / -42.9 dBc
-     - -40.4 / -40.0 dBc
+     - -38.3 / -40.3 dBc
      - -43.7 / -42.5 dBc
      - -42.2 / -40.3 dBc
    * - channel 3, f0/2 side, I / Q
      - -40.5 / -40.9 dBc
-     - -39.6 / -39.8 dBc
+     - -40.6 / -39.8 dBc
      - -38.3 / -38.2 dBc
      - -41.6 / -41.2 dBc
 
-The row is still missed at slow_cold and slow_hot, now on channel 3. The
+The row is still missed at slow_cold and slow_hot. The same core before the
+converter change of finding 20 (commit 5317652) read -39.6 dBc at
+slow_cold, with channel 1 at -40.4 and -40.0 dBc. The netlist change moved
+the divider's start state (section 5.1), which moves the figure by about a
+decibel, so differences of that size between netlists are not a design
+effect. The
 ripple bench at slow_cold on the same circuits (``signoff sim
 signoff/orphase.toml ripple_attr --corner slow_cold --samples 0 --at
 ripple_block=2,3,7 --at divider_state=1``) reads channel 1 as below. It
@@ -1153,9 +1157,11 @@ f0/16 drivers' collectors on a second low-pass (vf16), and the limiter
 cascode gates on vcc through 3 kohm with 1 pF, so that the limiters' VCE
 follows the lagging f0/16 outputs at power-up. It removed the power-up
 failure of section 5.3 (no HBT SOA warning at slow_cold or slow_hot) and
-took channel 1 from -40.0 to -41.4 dBc at slow_cold, but channel 3 stayed
-at -39.6 dBc at slow_cold and -38.1 dBc at slow_hot (spectrum bench, an
-uncommitted copy of commit 1ed1f80 with those changes), so it was not kept.
+read -39.6 dBc at slow_cold (channel 1 -41.4, channel 3 -39.6) and
+-38.1 dBc at slow_hot (spectrum bench, an uncommitted copy of commit 1ed1f80
+with those changes), against -38.3 and -38.2 dBc for the same circuits
+without them. The worst corner did not move, and the slow_cold gain is of
+the size that the start state gives, so it was not kept.
 
 The remaining levers are in the cell: a gate common mode that does not
 follow vcc (the limiter loads and the lpb chain on a low-passed supply,

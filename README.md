@@ -33,86 +33,103 @@ The table below gives the worst figure of each row over the four corners
 (typical, slow_cold, slow_hot, fast_cold) and, where the row says so, five
 fixed-seed mismatch samples at typical, or three samples at every corner for
 the model. The figures come from the CI run (`bash .ci/run` on a clean clone
-of commit a863bca, 2026-12-20), which runs `signoff run
-signoff/orphase.toml` and `signoff run signoff/ssb_core.toml`. Every
+of commit ade0af8, 2026-12-21), which runs `signoff run
+signoff/orphase.toml` and `signoff run signoff/ssb_core.toml`. In that run
+the logic flow failed, because the parallel make that ran the tests beside
+the sign-off handed its job server to the flow's make; the logic slack and
+routing rows therefore come from the CI run of commit a863bca, whose logic
+is unchanged, and the tests run before the sign-off again. Every
 whole-circuit row simulates ssb_core as drawn and extracted (capacitance
-only, doc/simulation.rst section 5) and the other blocks as schematics, and
-gives the same figures as the CI run of commit 848a217. Only the model's
-side of the model agreement comes from the real-number model; its
-transistor side is the extracted core in the model's fixture. The logic
-rows come from Icarus (the retimer RTL, and its gate netlist with the kit's
-cell models) and from the OpenROAD flow's routed layout.
+only, doc/simulation.rst section 5) and the other blocks as schematics.
+Only the model's side of the model agreement comes from the real-number
+model; its transistor side is the extracted core in the model's fixture.
+The logic rows come from Icarus (the retimer RTL, and its gate netlist with
+the kit's cell models) and from the OpenROAD flow's routed layout.
 doc/datasheet.rst gives the minimum, typical and maximum of every figure.
 
 | Row | Specification | Worst | Where | Status |
 |---|---|---|---|---|
 | function (channels in I and Q) | 3 | 3 | every corner | met |
-| power | 180 mW or less at typical | 140.7 mW | typical | met |
-| hop settling | 6 ns or less | 4.70 ns | slow_hot | met |
-| image | -30 dBc or lower | -41.9 dBc | slow_hot | met |
-| image with mismatch | -30 dBc or lower | -33.1 dBc | typical, sample 1 | met |
-| image stretch | -40 dBc or lower | -33.1 dBc | typical, sample 1 | missed (stretch) |
+| power | 180 mW or less at typical | 159.2 mW | typical | met |
+| hop settling | 6 ns or less | 4.89 ns | slow_cold | met |
+| image | -30 dBc or lower | -42.2 dBc | slow_hot | met |
+| image with mismatch | -30 dBc or lower | -33.8 dBc | typical, sample 5 | met |
+| image stretch | -40 dBc or lower | -33.8 dBc | typical, sample 5 | missed (stretch) |
 | spurs | -25 dBc or lower | -29.6 dBc | fast_cold | met |
-| spurs with mismatch | -25 dBc or lower | -30.4 dBc | typical, sample 3 | met |
-| ripple sidebands | -40 dBc or lower | -33.0 dBc | slow_cold | missed, pending |
-| ripple stretch | -50 dBc or lower | -33.0 dBc | slow_cold | missed (stretch) |
-| amplitude | 300 mVppd or more | 363 mVppd | slow_hot | met |
+| spurs with mismatch | -25 dBc or lower | -30.3 dBc | typical, sample 1 | met |
+| ripple sidebands | -40 dBc or lower | -38.2 dBc | slow_hot | missed, pending |
+| ripple stretch | -50 dBc or lower | -38.2 dBc | slow_hot | missed (stretch) |
+| amplitude | 300 mVppd or more | 371 mVppd | slow_hot | met |
 | channel 1 against 3 | 1.5 dB or less | 0.54 dB | typical | met |
 | I/Q phase error | 4 degrees or less | 0.23 degrees | slow_hot | met |
-| I/Q phase error with mismatch | 4 degrees or less | 2.18 degrees | typical, sample 1 | met |
+| I/Q phase error with mismatch | 4 degrees or less | 1.16 degrees | typical, sample 5 | met |
 | bias loop phase margin | 45 degrees or more | 74.3 degrees | fast_cold | met |
-| core image, extracted core alone | -30 dBc or lower | -43.7 dBc | slow_hot | met |
-| model agreement (image at the core fixture's tanks) | 3 dB or less | 0.88 dB | fast_cold, sample 2 | met |
+| bias start-up | 20 ns or less | 16.8 ns | slow_hot | met |
+| gate amplitude loop phase margin | 45 degrees or more | 55.5 degrees | slow_cold | met |
+| core image, extracted core alone | -30 dBc or lower | -44.8 dBc | slow_hot | met |
+| model agreement (image at the core fixture's tanks) | 3 dB or less | 0.54 dB | slow_cold, sample 3 | met |
 | logic bench failures | none | 0 (281 checks) | one run | met |
 | unknown outputs after reset | none | 0 | one run | met |
-| logic slack, slow and fast, 5% derate | 0 ns or more | 0.057 ns | slow, hold | met |
-| logic routing and DRC violations | none | 0 | one run | met |
+| logic slack, slow and fast, 5% derate | 0 ns or more | 0.057 ns | slow, hold | met (run of a863bca) |
+| logic routing and DRC violations | none | 0 | one run | met (run of a863bca) |
 | trim search against the table (own row) | 0 codes | 0 | every corner | met |
-| bias start-up (own row) | 20 ns or less | 16.8 ns | slow_hot | met |
 | bias loop step undershoot (own row) | 30% or less | 5.4% | slow_hot | met |
-| SOA warnings in operation (own row) | none | 0 | every corner and sample | met |
-| SOA warnings in power-up (own row) | none | 0 | every corner and sample | met |
-| gate amplitude loop settling (own row) | 20 ns or less | 20.03 ns | slow_hot | missed, pending |
+| gate amplitude loop settling (own row, core configuration) | 20 ns or less | 18.0 ns | slow_hot | met |
+| clk16 swing at the rated load (own row) | 90% of vlogic or more | 99.999% | slow_hot | met |
+| clk16 duty at the rated load (own row) | 40 to 60% | 47.5 to 53.3% | slow_hot, fast_cold | met |
+| HBT SOA warnings in operation (own row) | none | 0 | every corner and sample | met |
+| HBT SOA warnings in power-up (own row) | none | 0 | every corner and sample | met |
+| MOS limits exceeded in operation (own row) | none | 60 device and limit pairs | typical | missed, pending |
+| MOS limits exceeded in power-up (own row) | none | 64 device and limit pairs | typical | missed, pending |
 
-The ripple row is missed at every corner (-33.0 dBc at slow_cold, -36.2 at
-fast_cold) and stands in signoff/pending with its three recorded attempts.
-The gate amplitude loop settles within 2% by 18.0 ns at three corners and by
-20.03 ns at slow_hot, where its limiters run near saturation.
+The ripple row is missed at slow_cold (-38.3 dBc) and slow_hot (-38.2 dBc)
+and met at typical (-40.5 dBc) and fast_cold (-40.3 dBc). It stands in
+signoff/pending with its six recorded attempts (doc/design_review.rst
+sections 5 and 7). Every MOS excess lies in ssb_core: the lower pairs,
+whose drains and gates sit one VBE under the LO common mode and so above
+the lv devices' 1.6 V at 2.5 V and over, the gate bias sinks, the follower
+sinks in power-up and the off trim switches (doc/design_review.rst section
+3.2). The hv devices' drain and source junctions are judged at the cards'
+3.0 V VDS limit rather than their 1.6 V junction limit, as signoff/pending
+records.
 
-At typical the outputs carry 446 and 419 mVppd on channels 1 and 3 (trim
-code 4) and about 600 mVppd on channel 2. The drawn core takes 770.4 um by
-954.1 um (734,989 um2 by signoff's area figure), with zero DRC errors and
-an LVS match. Its picture, doc/ssb_core_layout.png, is generated from the GDS
-by `make picture` (layout/picture.py).
+At typical the outputs carry 442 and 416 mVppd on channels 1 and 3
+(trim code 4) and 609 mVppd on channel 2. The drawn core takes
+746,088 um2 by signoff's area figure, with zero DRC errors and an LVS match.
+Its picture, doc/ssb_core_layout.png, is generated from the GDS by `make
+picture` (layout/picture.py); the picture was not redrawn after the core
+changes of this commit.
 
 Every bench prints the analysis time that ngspice reports (`cpu_s`).
-`bash .ci/run` on a clean clone of commit a863bca (2026-12-20, 8 cores, both
-configurations side by side) took 2073 s, over the aim of 30 minutes
-(pending item cpu_time). In it spectrum runs took 315 to 444 s, hop runs 495
-to 629 s, the core bench 116 to 138 s, each model point 352 to 384 s, each
-trim point 146 to 159 s and the logic flow 99 s. The aim is 240 s for a
-spectrum run and 480 s for a hop run. doc/simulation.rst gives the step
-settings and their convergence check.
+`bash .ci/run` on a clean clone of commit ade0af8 (2026-12-21, 8 cores, both
+configurations side by side, with the tests beside them) took 3091 s, over
+the aim of 30 minutes (pending item cpu_time). In it spectrum runs took 531
+to 649 s, hop runs on the sparse solver 867 to 1145 s, the gate_loop and
+mos_soa runs 305 to 394 s each and the core bench 288 to 319 s, with eight
+runs sharing the eight cores. doc/simulation.rst gives the step settings and
+their convergence check.
 
 ## 3 Blocks
 
 Each block is one SPICE file in circuit/. The table below gives each block's
 job and its current from vcc at typical, from the block benches (`signoff
 sim signoff/orphase.toml bias divchain outpath converter core_block
---corner typical` on commit 848a217, 2026-12-20). The ssb_core figure comes
-from the extracted core, the others from the schematics, and the converter
-figure also holds one level shifter, the bias block and the reference
-(doc/datasheet.rst section 4).
+--corner typical` on commit 848a217, 2026-12-20). The ssb_core figure is the
+core_block bench on commit f92746f and the converter figure the converter
+bench on commit d6c2fa6 (2026-12-21), whose circuits are those of this
+commit. The ssb_core figure comes from the extracted core, the others from
+the schematics, and the converter figure also holds one level shifter, the
+bias block and the reference (doc/datasheet.rst section 4).
 
 | Block | File | Job | mA |
 |---|---|---|---|
 | bias | bias.spice | diode reference from ibias, emitter follower with a collector diode driving the tail gate line vbn through 39 ohm | with the converter |
 | divchain | divchain.spice | clock receiver with its followers on the termination tap, four master-slave CML divide-by-2 stages, cascoded f0/2 LO buffers, stage 2 dummy on Q2, f0/16 followers | 14.9 |
-| ssb_core | ssb_core.spice | two SSB mixers of two Gilbert cells each with quads of four Nx=1 instances a device and 100 ohm degenerated lower pairs, switched crossed pairs on Q16, cascoded f0/16 limiters, 2 GHz ladders, a polyphase notch at 1497.6 MHz, four-instance gate followers, a gate amplitude loop, 3-bit trim banks, tank shunts | 19.7 |
+| ssb_core | ssb_core.spice | two SSB mixers of two Gilbert cells each with quads of four Nx=1 instances a device and 100 ohm degenerated lower pairs, switched crossed pairs on Q16, f0/16 limiters with hv cascodes and cascoded tails, 2 GHz ladders, a polyphase notch at 1497.6 MHz, four-instance gate followers on 3.1 mA sinks, a gate amplitude loop with a swing cap from an rsil replica of the limiter load, 3-bit trim banks, tank shunts | 26.9 |
 | coil | coil.spice | lumped 2 nH centre-tapped coil, Q of 8 at 3993.6 MHz and 27 C, +0.39 %/K | 0 |
 | lomux | lomux.spice | per output, cascoded degenerated HBT pairs passing f0/2 or the tank, steered tails | 4.3 each |
 | outbuf | outbuf.spice | per output, followers and a cascoded degenerated pair driving the pins | 6.0 each |
-| cml2cmos, level_up | cml2cmos.spice | f0/16 to the 1.2 V clk16 (with an identical copy on Q16), 1.2 V to 2.5 V shifters | 0.55 with bias |
+| cml2cmos, level_up | cml2cmos.spice | f0/16 to 1.2 V through thick-gate pull-downs under a thin pmos latch, then kit buffers for the clk16 pin and the retimer clock (with an identical copy on Q16), 1.2 V to 2.5 V shifters | 0.59 with bias |
 | chan_retimer | rtl/chan_retimer.sv | decodes chan1 and chan0, registers sideband and direct on one rising clk16 edge; 13 cells after the OpenROAD flow | vlogic |
 
 The sideband is chosen after the f0/16 filters: each Q16 Gilbert cell has two
@@ -207,7 +224,7 @@ The IP has the pins below. Logic pins are 1.2 V CMOS on vlogic.
 | rst_n | input | logic reset, active low; selects channel 2 |
 | trim2, trim1, trim0 | input | static tank trim code, 0 to 7 |
 | lo_i_p, lo_i_n, lo_q_p, lo_q_n | output | LO outputs; Q lags I by 90 degrees |
-| clk16 | output | 499.2 MHz logic clock; chan1 and chan0 must be launched from its rising edge |
+| clk16 | output | 499.2 MHz logic clock from a kit buffer (sg13g2_buf_8); rated load 100 fF and one kit flop clock input; chan1 and chan0 must be launched from its rising edge |
 
 chan1 and chan0 are sampled together on a rising clk16 edge. They must change
 together, launched by the user's logic from a rising clk16 edge, so that
