@@ -251,9 +251,12 @@ block as its schematic, with estimated wire loads.
      - Command and date
      - Netlist
    * - CI run
-     - ``bash .ci/run`` on a clean clone of commit 848a217, 2026-12-20,
+     - ``bash .ci/run`` on a clean clone of commit ade0af8, 2026-12-21,
        which runs ``signoff run`` on signoff/orphase.toml and
-       signoff/ssb_core.toml
+       signoff/ssb_core.toml: section 3.3 and the clk16 table of section 2.
+       The other sections give the CI run of commit 848a217, 2026-12-20,
+       on the circuits before the core, divider comment and converter
+       changes of 2026-12-21, and were not run again
      - whole circuit with the extracted core (spectrum, hop), extracted
        core alone (core), bias schematic (bias)
    * - trim sweep
@@ -307,89 +310,89 @@ after its select edge.
      - every run
      - met
    * - power from vcc and vlogic
-     - 120.5
-     - 140.7
-     - 171.0
+     - 134.1
+     - 159.2
+     - 193.0
      - 180 or less at typical
      - mW
      - typical
      - met
    * - output amplitude, least of every channel and output
-     - 363.3
-     - 418.4
-     - 427.7
+     - 370.9
+     - 415.7
+     - 434.2
      - 300 or more
      - mVppd
      - slow_hot
      - met
    * - channel 1 amplitude
-     - 366.5
-     - 445.3
-     - 456.4
+     - 378.4
+     - 442.4
+     - 460.8
      - 300 or more
      - mVppd
      - slow_hot
      - met
    * - channel 2 amplitude
-     - 392.7
-     - 607.8
-     - 837.7
+     - 393.3
+     - 609.3
+     - 826.4
      - 300 or more
      - mVppd
      - fast_cold
      - met
    * - channel 3 amplitude
-     - 363.3
-     - 418.4
-     - 427.7
+     - 370.9
+     - 415.7
+     - 434.2
      - 300 or more
      - mVppd
      - slow_hot
      - met
    * - channel 1 against channel 3
-     - 0.003
+     - 0.006
      - 0.54
-     - 0.58
+     - 0.59
      - 1.5 or less
      - dB
-     - sample 2
+     - sample 1
      - met
    * - I/Q phase error
      - 0.09
-     - 0.16
-     - 2.18
+     - 0.17
+     - 1.16
      - 4 or less
      - degrees
-     - sample 1
+     - sample 5
      - met
    * - image
-     - -49.2
+     - -47.8
      - -45.4
-     - -33.1
+     - -33.8
      - -30 or lower (stretch -40)
      - dBc
-     - sample 1
+     - sample 5
      - met (stretch not met)
    * - other spurs
      - -35.6
-     - -30.5
+     - -30.4
      - -29.6
      - -25 or lower
      - dBc
      - fast_cold
      - met
    * - supply ripple sidebands
-     - -36.2
-     - -35.0
-     - -33.0
+     - -40.5
+     - -40.5
+     - -38.2
      - -40 or lower (stretch -50)
      - dBc
-     - slow_cold
+     - slow_hot
      - not met (stretch not met)
    * - carrier harmonics
      - -14.9
      - -10.5
-     - -9.4
+     - -9.3
      - reported only
      - dBc
      - fast_cold
@@ -408,13 +411,14 @@ The amplitude rows take the smaller of I and Q, and the image, spur,
 ripple and harmonic rows the worst of I and Q over the channels. Power is
 specified at typical only, and the other corners are given for
 information. The image stretch row is judged on the mismatch samples, where
-four of the five lie above -40 dBc (-33.1, -34.9, -38.6 and -38.8 dBc). At
-the corners without mismatch the image is -41.9 dBc or lower.
+three of the five lie above -40 dBc, the worst at -33.8 dBc. At the corners
+without mismatch the image is -42.2 dBc or lower.
 
-The ripple sidebands miss the specification's -40 dBc at every corner and
-sample, from -33.0 dBc at slow_cold to -36.2 dBc at fast_cold, so the row
-is not met. The largest sideband lies on the f0/2 side of channels 1
-and 3 (section 7).
+The ripple sidebands meet the specification's -40 dBc at typical
+(-40.5 dBc) and fast_cold (-40.3 dBc) and miss it at slow_cold (-38.3 dBc)
+and slow_hot (-38.2 dBc), so the row is not met. The largest sideband lies
+on the f0/2 side of channel 1 at slow_cold and of channel 3 at slow_hot
+(section 7).
 
 The hop figure below comes from the hop testbench in the CI run, at the four
 corners without mismatch.
