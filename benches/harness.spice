@@ -16,7 +16,8 @@ Vlogic   vlogic   0      pwl(0 0 2n {vlogic})
 Iref     vcc_ramp ibias  100u
 Rref     vcc_ramp ibias  1meg
 
-* sine clock from two 50 ohm sources, 0.6 Vppd differential
+* sine clock, 0.6 Vppd differential at the pins: two 50 ohm sources of 0.3 V
+* amplitude in antiphase into the on-chip 50 ohm terminations
 * A pulse source would put four breakpoints in every clock period, which cost
 * a quarter of the time steps.
 Vclk_p   clk_src_p 0 sin(0 0.3 7987.2e6 0 0 0)

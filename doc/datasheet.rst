@@ -94,7 +94,9 @@ vlogic.
    * - clk_p, clk_n
      - input
      - 7987.2 MHz differential clock, AC coupled, 50 ohm on-chip termination
-       on each side
+       on each side; 0.6 Vppd differential at the pins. The figures of
+       section 3 hold at this level, and at half of it the image with
+       mismatch fails at slow_hot.
    * - ibias
      - input
      - 100 uA reference current
@@ -179,7 +181,8 @@ to the core alone.
    * - vlogic
      - ramp from 0 V in 2 ns to the corner's value
    * - clock
-     - 7987.2 MHz sine, 0.6 Vppd, from two sources of 50 ohm
+     - 7987.2 MHz sine, 0.6 Vppd differential at the pins (two 50 ohm
+       sources of 0.3 V amplitude each, in antiphase)
    * - ibias
      - 100 uA from vcc, with 1 Mohm in parallel
    * - load
@@ -259,6 +262,11 @@ block as its schematic, with estimated wire loads.
        changes of 2026-12-21, and were not run again
      - whole circuit with the extracted core (spectrum, hop), extracted
        core alone (core), bias schematic (bias)
+   * - core runs
+     - ``signoff sim signoff/ssb_core.toml core --corner
+       typical,slow_cold,slow_hot,fast_cold``, 2026-12-21, on the circuits
+       and layout of commit 42cd019: the core rows of section 3.4
+     - extracted core alone
    * - trim sweep
      - ``make trim-sweep``, 2026-12-20, on the circuit and layout of
        commit 848a217 (the trim table is overridden by the sweep)
@@ -406,6 +414,10 @@ after its select edge.
      - every run
      - met
 
+The f0/16 gate followers of ssb_core exceed the kit's 1.6 V Vce limit for a
+few nanoseconds when the clock starts after the supplies have settled, and
+in operation at ss and 125 C with vcc at 2.625 V.
+
 Rows marked own are the project's additions to the specification's rows.
 The amplitude rows take the smaller of I and Q, and the image, spur,
 ripple and harmonic rows the worst of I and Q over the channels. Power is
@@ -447,8 +459,9 @@ corners without mismatch.
 3.4 Core, bias and start-up
 ---------------------------
 
-The figures below come from the CI run at the four corners without
-mismatch. The core testbench simulates the extracted core alone, with its
+The figures below come from four corners without mismatch: the two core
+rows from the core runs and the bias rows from the CI run (section 3.2).
+The core testbench simulates the extracted core alone, with its
 coils, f0/2 sine drives through 100 ohm and f0/16 drives through copies of
 the divider's output followers. The bias testbench simulates the bias
 schematic under a tail load larger than the whole circuit's.
@@ -466,21 +479,21 @@ schematic under a tail load larger than the whole circuit's.
      - Worst at
      - Status
    * - image at the tanks, extracted core alone
-     - -47.4
-     - -46.1
-     - -43.7
+     - -47.0
+     - -46.0
+     - -44.8
      - -30 or lower
      - dBc
      - slow_hot
      - met
    * - gate amplitude within 2% after the supply ramp (own)
+     - 12.02
+     - 16.02
      - 18.03
-     - 18.03
-     - 20.03
      - 20 or less
      - ns
      - slow_hot
-     - not met
+     - met
    * - bias loop phase margin
      - 74.3
      - 75.9
@@ -507,9 +520,8 @@ schematic under a tail load larger than the whole circuit's.
      - met
 
 The gate amplitude loop settles within 2% of its first-window value by
-18.03 ns at typical, slow_cold and fast_cold and by 20.03 ns at slow_hot,
-where the f0/16 limiters run close to saturation. The own 20 ns row is
-therefore not met.
+16.02 ns at typical and slow_cold, 18.03 ns at slow_hot and 12.02 ns at
+fast_cold.
 
 The agreement of the real-number model with the transistors is given in
 section 9, and the logic's bench, reset test, slack and routing in
