@@ -519,10 +519,6 @@ schematic under a tail load larger than the whole circuit's.
      - slow_hot
      - met
 
-The gate amplitude loop settles within 2% of its first-window value by
-16.02 ns at typical and slow_cold, 18.03 ns at slow_hot and 12.02 ns at
-fast_cold.
-
 The agreement of the real-number model with the transistors is given in
 section 9, and the logic's bench, reset test, slack and routing in
 section 10.
